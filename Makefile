@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+CHAIN_BENCHES := ac echo offset noise wake
+
+.PHONY: all gmid chain bench pytest signoff test clean
+
+all: gmid
+
+gmid: build/gmid/sg13_lv_nmos_tt.csv
+
+build/gmid/sg13_lv_nmos_tt.csv: tools/gmid.py signoff/tacit_servo.limits.toml
+	$(PYTHON) tools/gmid.py --limits signoff/tacit_servo.limits.toml --out build/gmid
+
+# the whole chain at one corner, every figure printed
+chain:
+	@for bench in $(CHAIN_BENCHES); do \
+		signoff sim signoff/tacit_servo.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+bench:
+	signoff sim signoff/tacit_servo.toml $(BENCH) --corner $(CORNER)
+
+pytest: gmid
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

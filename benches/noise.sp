@@ -1,0 +1,24 @@
+noise of the chain at 40 kHz referred to the source voltage
+.include $ROOT/benches/transducer.spice
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage.spice
+.include $ROOT/cells/tacit_servo.spice
+
+VDD vdd 0 {vdd}
+VS a b dc 0 ac 1
+XSRC a b inp inn transducer
+XDUT inp inn outp outn vcm vdd 0 tacit_servo
+XLOAD outp outn adc_load
+
+.control
+set num_threads=1
+* Newton, gmin and source stepping fail on the chain's nA nodes, so every
+* operating point is a 4 ms power-up transient with a 10 us supply ramp
+optran 0 0 0 10u 4m 10u
+op
+noise v(outp,outn) VS lin 3 39k 41k
+setplot noise1
+let vn = inoise_spectrum[1] * 1e9
+echo "vn_nv = $&vn"
+.endc
+.end

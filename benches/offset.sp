@@ -1,0 +1,44 @@
+output offset of the chain with 10 mV of either sign at the source
+.include $ROOT/benches/transducer.spice
+.include $ROOT/cells/stage1.spice
+.include $ROOT/cells/stage.spice
+.include $ROOT/cells/tacit_servo.spice
+
+VDD vdd 0 {vdd}
+VS a b dc 10m
+XSRC a b inp inn transducer
+XDUT inp inn outp outn vcm vdd 0 tacit_servo
+XLOAD outp outn adc_load
+
+XRBREF rbtop 0 0 rppd w=1u l=35u b=5
+IRBREF 0 rbtop 1u
+
+.control
+set num_threads=1
+* Newton, gmin and source stepping fail on the chain's nA nodes, so every
+* operating point is a 4 ms power-up transient with a 10 us supply ramp
+optran 0 0 0 10u 4m 10u
+let sign = 1
+while sign > -2
+  alter vs dc = sign * 10m
+  op
+  let iref = v(xdut.xbias.nr) / (v(rbtop) / 1u)
+  let cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2 - v(vcm)
+  let cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2 - v(vcm)
+  let cm3 = (v(outp) + v(outn)) / 2 - v(vcm)
+  let alive = (iref >= 0.2u) & (abs(cm1) < 0.05) & (abs(cm2) < 0.05) & (abs(cm3) < 0.05)
+  * a dead or latched operating point reads as the whole supply
+  let offset_mv = abs(v(outp) - v(outn)) * 1000
+  if alive = 0
+    let offset_mv = v(vdd) * 1000
+  end
+  echo "state at $&sign: iref $&iref cm $&cm1 $&cm2 $&cm3"
+  if sign > 0
+    echo "pos_mv = $&offset_mv"
+  else
+    echo "neg_mv = $&offset_mv"
+  end
+  let sign = sign - 2
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+.subckt opamp INP INN OUTP OUTN VCM IB VDD VSS
+
+* bias
+XMB0 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 biasp IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP0 biasp biasp degen0 VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input pair and tail
+XM1 drainp INP tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XM2 drainn INN tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMT tail IB VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTC tail cmfb VSS VSS sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* cascodes
+XM1C firstn cascode drainp VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2C firstp cascode drainn VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC cascode biasp degenc VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCB cascode cascode tail VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* loads
+XM3A firstn biasp degen3a VDD sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM4A firstp biasp degen4a VDD sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* second stage
+XM6 OUTP firstn VDD VDD sg13_lv_pmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 OUTN firstp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM8 OUTP IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM9 OUTN IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* miller compensation
+XRZP firstn zerop VSS rppd w=0.5u l=788u b=0
+XRZN firstp zeron VSS rppd w=0.5u l=788u b=0
+XCCP zerop OUTP cap_cmim w=13u l=13u
+XCCN zeron OUTN cap_cmim w=13u l=13u
+
+* cmfb
+XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
+XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
+XCSP OUTP sense cap_cmim w=11.5u l=11.5u
+XCSN OUTN sense cap_cmim w=11.5u l=11.5u
+XMC1 cmsense sense cmtail VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 cmref VCM cmtail VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC3 cmsense cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4 cmref cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC6 cmfb cmfb VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCT cmtail IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* start-up
+XMD1 detect cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDS1 detect cmfb stack1 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDS2 stack1 cmfb stack2 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDS3 stack2 cmfb stack3 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDS4 stack3 cmfb VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLP limitp biasp degenlp VDD sg13_lv_pmos w=6u l=8u ng=3 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMLN limitn biasp degenln VDD sg13_lv_pmos w=6u l=8u ng=3 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMSP INP detect limitp VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN INN detect limitn VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* load degeneration
+XR0 VDD degen0 VSS rppd w=0.5u l=179u b=0
+XRC VDD degenc VSS rppd w=0.5u l=358u b=0
+XR3A VDD degen3a VSS rppd w=0.5u l=90u b=0
+XR4A VDD degen4a VSS rppd w=0.5u l=90u b=0
+XRLP VDD degenlp VSS rppd w=0.5u l=120u b=0
+XRLN VDD degenln VSS rppd w=0.5u l=120u b=0
+
+.ends opamp

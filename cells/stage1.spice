@@ -1,0 +1,24 @@
+.subckt stage1 INP INN OUTP OUTN VCM IBA IBS VDD VSS
+
+* inverting gain of 10.2 per side
+* rppd w 0.5u: 507.8 ohm/um plus 141 ohm of heads at tt
+XRINP INP SUMN VSS rppd w=0.5u l=39.1u
+XRINN INN SUMP VSS rppd w=0.5u l=39.1u
+XRFP OUTP SUMN VSS rppd w=0.5u l=401.5u
+XRFN OUTN SUMP VSS rppd w=0.5u l=401.5u
+
+* servo injection at twice rf
+XRJP SERVOP SUMN VSS rppd w=0.5u l=803.2u
+XRJN SERVON SUMP VSS rppd w=0.5u l=803.2u
+
+XAMP SUMP SUMN OUTP OUTN VCM IBA VDD VSS opamp_ln
+XSERVO OUTP OUTN SERVOP SERVON VCM IBS VDD VSS servo
+
+* wire loads
+XCW1 SUMP VSS cparasitic c=10f
+XCW2 SUMN VSS cparasitic c=10f
+XCW3 OUTP VSS cparasitic c=30f
+XCW4 OUTN VSS cparasitic c=30f
+XCW5 SERVOP VSS cparasitic c=10f
+XCW6 SERVON VSS cparasitic c=10f
+.ends stage1
