@@ -10,9 +10,9 @@ XDUT inp inn outp outn vcm vdd 0 tacit_servo
 
 .control
 set num_threads=1
-* Newton, gmin and source stepping fail on the chain's nA nodes, so every
-* operating point is a 4 ms power-up transient with a 10 us supply ramp
-optran 0 0 0 10u 4m 10u
+* Newton from zero finds the chain's dead state, so the first operating point is
+* a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
+optran 0 0 0 2u 4m 10u
 op
 * every cap_cmim of the three servos: two integrating capacitors and the
 * output compensation capacitor in each

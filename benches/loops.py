@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gains of every feedback loop of the chain, by voltage injection at a gate."""
+"""Loop gains of every feedback loop of the chain, by voltage and current injection at a break."""
 
 import cmath
 import math
@@ -23,7 +23,20 @@ class LoopError(RuntimeError):
 @dataclass(frozen=True)
 class Side:
     net: str
-    pins: tuple  # (instance, pin index) pairs moved to the forward side
+    pins: tuple  # (instance, pin index) pairs moved to the forward side, or to the return side
+    returns: bool = False  # the listed pins are the return side, and the net itself is forward
+
+    @property
+    def moved(self):
+        return f"{self.net}_ret" if self.returns else f"{self.net}_fwd"
+
+    @property
+    def forward(self):
+        return self.net if self.returns else self.moved
+
+    @property
+    def back(self):
+        return self.moved if self.returns else self.net
 
 
 @dataclass(frozen=True)
@@ -90,12 +103,12 @@ def find_instance(body, name):
 
 
 def with_break(body, loop):
-    """Copy of a cell's body with each side's listed pins moved to NET_fwd and a probe source between."""
+    """Copy of a cell's body with each side's listed pins moved to a new net and a probe between."""
     body = list(body)
     probes = []
     for number, side in enumerate(loop.sides):
-        forward = f"{side.net}_fwd"
-        if any(forward.lower() in line.lower().split() for line in body):
+        if any(word.lower() in (f"{side.net}_fwd".lower(), f"{side.net}_ret".lower())
+               for line in body for word in line.split()):
             raise LoopError(f"net {side.net} is broken twice")
         for instance, pin in side.pins:
             index = find_instance(body, instance)
@@ -105,11 +118,12 @@ def with_break(body, loop):
                 raise LoopError(f"{instance} has no pin {pin}")
             if words[1 + pin].lower() != side.net.lower():
                 raise LoopError(f"{instance} pin {pin} is on {words[1 + pin]}, not {side.net}")
-            words[1 + pin] = forward
+            words[1 + pin] = side.moved
             body[index] = " ".join(words)
-        probe = f"vprb_{loop.name}_{number}"
+        probe = f"prb_{loop.name}_{number}"
         probes.append(probe)
-        body.insert(len(body) - 1, f"{probe} {side.net} {forward} dc 0 ac 0")
+        body.insert(len(body) - 1, f"v{probe} {side.forward} {side.back} dc 0 ac 0")
+        body.insert(len(body) - 1, f"i{probe} 0 {side.forward} dc 0 ac 0")
     return body, probes
 
 
@@ -175,41 +189,66 @@ def node(cells, path, net):
         path = path[:-1]
 
 
-def probes_path(path, probe):
-    return "v." + ".".join(["xdut", *path, probe]).lower()
+def source_name(kind, path, probe):
+    return f"{kind}." + ".".join(["xdut", *path, kind + probe]).lower()
 
 
-def measure_lines(cells, loop, probes, data_file, gain_file):
+def injections(loop):
+    """Drive of each side, and the amplitudes V0 and I0 of the combined drive, for one loop's kind."""
+    if len(loop.sides) == 1:
+        return [1.0], 1.0, 1.0
+    if loop.common:
+        return [0.5, 0.5], 0.5, 1.0
+    return [0.5, -0.5], 1.0, 0.5
+
+
+def measure_lines(cells, loop, probes, files):
+    """Two AC runs: voltage injection, then current injection, each writing the forward voltage and probe current."""
     path = [part.lower() for part in loop.path]
+    drives, _, _ = injections(loop)
 
     def voltage(net):
         return f"v({node(cells, loop.path, net)})"
 
-    sides = loop.sides
-    sources = [probes_path(path, probe) for probe in probes]
-    if len(sides) == 2:
-        combine = "+" if loop.common else "-"
-        forward = f"({voltage(sides[0].net + '_fwd')} {combine} {voltage(sides[1].net + '_fwd')})"
-        back = f"({voltage(sides[0].net)} {combine} {voltage(sides[1].net)})"
-        on = [f"alter {source} acmag=0.5" for source in sources]
-        on += [] if loop.common else [f"alter {sources[1]} acphase=180"]
+    forwards = [voltage(side.forward) for side in loop.sides]
+    # the probe source runs from the forward net to the return net, so its current is the
+    # return side's current into the forward side with the sign turned
+    currents = [f"(-i({source_name('v', path, probe)}))" for probe in probes]
+    if len(loop.sides) == 1:
+        forward, current = forwards[0], currents[0]
+    elif loop.common:
+        forward, current = f"(({forwards[0]} + {forwards[1]}) / 2)", f"({currents[0]} + {currents[1]})"
     else:
-        forward = voltage(sides[0].net + "_fwd")
-        back = voltage(sides[0].net)
-        on = [f"alter {sources[0]} acmag=1"]
-    lines = [*on, "ac dec 40 0.1 1g", f"let loop = -{back} / {forward}", f"wrdata {data_file} loop"]
-    if loop.amplifier:
-        output = f"({voltage(loop.amplifier[0])} - {voltage(loop.amplifier[1])})"
-        lines += [f"let gain = {output} / {forward}", f"wrdata {gain_file} gain"]
-    return lines + [f"alter {source} acmag=0" for source in sources] + ["destroy all"]
+        forward, current = f"({forwards[0]} - {forwards[1]})", f"(({currents[0]} - {currents[1]}) / 2)"
+    lines = []
+    for run, kind in enumerate(("v", "i")):
+        sources = [source_name(kind, path, probe) for probe in probes]
+        lines += [f"alter {source} acmag={abs(drive)}" for source, drive in zip(sources, drives)]
+        lines += [f"alter {source} acphase={180 if drive < 0 else 0}" for source, drive in zip(sources, drives)]
+        lines += ["ac dec 40 0.1 1g", f"let forward = {forward}", f"let current = {current}"]
+        vectors = "forward current"
+        if loop.amplifier and kind == "v":
+            lines.append(f"let gain = ({voltage(loop.amplifier[0])} - {voltage(loop.amplifier[1])}) / forward")
+            vectors += " gain"
+        lines += [f"wrdata {files[run]} {vectors}"]
+        lines += [f"alter {source} acmag=0" for source in sources] + ["destroy all"]
+    return lines
 
 
-def deck_text(loops, cells, header, netlist, files):
+def deck_text(loops, cells, header, netlist, files, nodesets=None):
+    """The probed chain; without nodesets it finds the operating point, with them it measures every loop."""
     copies, top, probes = probed_cells(cells, loops)
     hierarchy = "\n".join((ROOT / name).read_text() for name in HIERARCHY)
-    measures = []
-    for loop in loops:
-        measures += measure_lines(cells, loop, probes[loop.name], *files[loop.name])
+    if nodesets is None:
+        # Newton from zero finds the chain's dead state, so the operating point is a
+        # 4 ms power-up transient with a 10 us supply ramp, as in the other benches
+        control = ["optran 0 0 0 2u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
+    else:
+        # every ac run starts its Newton iterations from the power-up operating point
+        control = ["optran 1 0 0 2u 4m 10u"]
+        for loop in loops:
+            control += measure_lines(cells, loop, probes[loop.name], files[loop.name])
+    guesses = [f".nodeset v({name})={value:.9g}" for name, value in (nodesets or {}).items()]
     return "\n".join([
         "loop gains of the chain",
         f".include {header}",
@@ -222,20 +261,51 @@ def deck_text(loops, cells, header, netlist, files):
         "XSRC a b inp inn transducer",
         f"XDUT inp inn outp outn vcm vdd 0 {top}",
         "XLOAD outp outn adc_load",
+        *guesses,
         ".control",
         "set num_threads=1",
-        "* the operating point is a 4 ms power-up transient, as in the other benches",
-        "optran 0 0 0 10u 4m 10u",
-        "op",
-        *measures,
+        "set wr_singlescale",
+        *control,
         "quit 0",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def read_response(path):
-    """(frequency, complex value) rows from a wrdata file of one complex vector."""
+def read_operating_point(path):
+    """Node voltages of an ascii raw file of one operating point, without the devices' inner nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no operating point file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise LoopError(f"{path} is not an ascii raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    values = " ".join(lines[values_at:]).split()
+    if len(values) != count + 1:
+        raise LoopError(f"{path}: {len(values) - 1} values for {count} variables")
+    voltages = {}
+    for fields, value in zip(variables, values[1:]):
+        if len(fields) != 3 or not fields[1].startswith("v(") or fields[2] != "voltage":
+            continue
+        name = fields[1][2:-1]
+        if "#" in name or name == "0":
+            continue
+        number = float(value)
+        if not math.isfinite(number):
+            raise LoopError(f"{path}: {name} is not finite")
+        voltages[name] = number
+    if not voltages:
+        raise LoopError(f"{path} holds no node voltage")
+    return voltages
+
+
+def read_vectors(path, count):
+    """(frequency, [complex, ...]) rows from a wrdata file of complex vectors on one scale."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"no data file {path}")
@@ -244,18 +314,44 @@ def read_response(path):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, expected 3")
+        if len(fields) != 1 + 2 * count:
+            raise LoopError(f"{path}:{number}: {len(fields)} fields, expected {1 + 2 * count}")
         try:
-            frequency, real, imaginary = (float(field) for field in fields)
+            values = [float(field) for field in fields]
         except ValueError as error:
             raise LoopError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+        if not all(math.isfinite(value) for value in values):
             raise LoopError(f"{path}:{number}: value not finite")
-        rows.append((frequency, complex(real, imaginary)))
+        rows.append((values[0], [complex(values[k], values[k + 1]) for k in range(1, len(values), 2)]))
     if len(rows) < 10:
         raise LoopError(f"{path}: {len(rows)} rows")
     return rows
+
+
+def loop_gain(forward_v, current_v, forward_i, current_i, volts):
+    """Return ratio at a break from a voltage-injection run of amplitude volts and a current-injection run.
+
+    The forward side is an impedance Zf, the return side a source -T0 v_forward behind Zr.
+    The two runs give T0 and Zr, and the loop gain is T0 Zf / (Zf + Zr)."""
+    determinant = forward_v * current_i - forward_i * current_v
+    if determinant == 0 or forward_v == 0:
+        raise LoopError("the probe runs do not determine the loop")
+    open_gain = ((volts - forward_v) * current_i + forward_i * current_v) / determinant
+    source_impedance = -volts * forward_i / determinant
+    return open_gain / (1 + source_impedance * current_v / forward_v)
+
+
+def read_loop(loop, voltage_file, current_file):
+    """(frequency, loop gain) rows, and (frequency, amplifier gain) rows where the loop has an amplifier."""
+    _, volts, _ = injections(loop)
+    by_voltage = read_vectors(voltage_file, 3 if loop.amplifier else 2)
+    by_current = read_vectors(current_file, 2)
+    if [row[0] for row in by_voltage] != [row[0] for row in by_current]:
+        raise LoopError(f"{voltage_file} and {current_file} are on different frequencies")
+    rows = [(frequency, loop_gain(first[0], first[1], second[0], second[1], volts))
+            for (frequency, first), (_, second) in zip(by_voltage, by_current)]
+    gain = [(frequency, values[2]) for frequency, values in by_voltage] if loop.amplifier else None
+    return rows, gain
 
 
 def value_at(rows, frequency):
@@ -299,19 +395,22 @@ def phase_margin(rows, servo=False):
     return min(margins)
 
 
-def run(loops, cells, header, netlist, folder):
-    files = {loop.name: (f"{loop.name}.dat", f"{loop.name}_gain.dat") for loop in loops}
-    for names in files.values():
-        for name in names:
-            (folder / name).unlink(missing_ok=True)
-    deck = folder / "loops.sp"
-    deck.write_text(deck_text(loops, cells, header, netlist, files))
+def simulate(deck, text, folder):
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "loops.log").write_text(result.stdout + result.stderr)
+    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", result.stdout + result.stderr):
         raise LoopError(f"ngspice failed on {deck}")
-    return {loop.name: (read_response(folder / files[loop.name][0]),
-                        read_response(folder / files[loop.name][1]) if loop.amplifier else None) for loop in loops}
+
+
+def run(loops, cells, header, netlist, folder):
+    files = {loop.name: (f"{loop.name}_v.dat", f"{loop.name}_i.dat") for loop in loops}
+    for name in [*(name for pair in files.values() for name in pair), "operating.raw"]:
+        (folder / name).unlink(missing_ok=True)
+    simulate(folder / "operating.sp", deck_text(loops, cells, header, netlist, files), folder)
+    nodesets = read_operating_point(folder / "operating.raw")
+    simulate(folder / "loops.sp", deck_text(loops, cells, header, netlist, files, nodesets), folder)
+    return {loop.name: read_loop(loop, folder / files[loop.name][0], folder / files[loop.name][1]) for loop in loops}
 
 
 def differential(net_p, net_n, instance, pin_p, pin_n):
@@ -324,15 +423,19 @@ def stage_loops(number, instance):
     return (
         Loop(f"stage{number}_dm", stage, differential("SUMP", "SUMN", "XAMP", 0, 1),
              amplifier=("OUTP", "OUTN"), amplifier_name=f"stage{number}"),
-        Loop(f"stage{number}_cm", (instance, "XAMP"), (Side("cmfb", (("XMTC", 1),)),)),
+        Loop(f"stage{number}_cm", (instance, "XAMP"), (Side("firstn", (("XM6", 1), ("XRZP", 0))),
+                                                        Side("firstp", (("XM7", 1), ("XRZN", 0)))), common=True),
         Loop(f"servo{number}", stage, differential("OUTP", "OUTN", "XSERVO", 0, 1), servo=True),
         Loop(f"int{number}_dm", servo, differential("AP", "AN", "XOTA", 0, 1)),
         Loop(f"int{number}_cm", servo, differential("OP", "ON", "XOTA", 4, 5), common=True),
     )
 
 
-# stage loops break at the op-amp's input gates, servo loops at the servo's inputs,
-# integrator loops at the servo OTA's input gates and cmfb sense gates
+# Stage loops break at the op-amp's input gates. In common mode they break between the
+# first stage and the Miller second stage, because the cmfb loop and the loop through Rf
+# both pass there, and the second stage keeps its Miller capacitor closed around it.
+# Servo loops break at the servo's inputs, integrator loops at the servo OTA's input
+# gates and cmfb sense gates.
 LOOPS = stage_loops(1, "XS1") + stage_loops(2, "XS2") + stage_loops(3, "XS3")
 
 
@@ -347,7 +450,11 @@ def main():
     results = run(LOOPS, cells, header, netlist, folder)
     for loop in LOOPS:
         rows, gain = results[loop.name]
-        print(f"{loop.name}_deg = {phase_margin(rows, loop.servo):.2f}")
+        try:
+            margin = phase_margin(rows, loop.servo)
+        except LoopError as error:
+            raise LoopError(f"{loop.name}: {error}") from None
+        print(f"{loop.name}_deg = {margin:.2f}")
         if loop.servo:
             print(f"{loop.name}_dc_gain = {abs(value_at(rows, 1.0)):.4g}")
         if gain:

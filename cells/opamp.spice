@@ -1,39 +1,55 @@
 .subckt opamp INP INN OUTP OUTN VCM IB VDD VSS
 
 * bias
+* Mirrors repeat whole fingers of the reference width, because narrow devices of
+* this kit carry much less current per micron than the 10u devices of the tables.
+* nmos unit 1u/4u at 0.5 uA: gm/ID 14.5, 0.53 uA/um at l 4u
 XMB0 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB1 biasp IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pmos unit 2u/8u at 0.27 uA: gm/ID 11, 0.26 uA/um at l 4u for the same W/L, 50 mV of degeneration
 XMP0 biasp biasp degen0 VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair and tail
+* pair: gm/ID 25, 0.14 uA/um at l 2u; 12u/3u for 1.1 uA, with area for flicker noise
 XM1 drainp INP tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 XM2 drainn INN tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* fixed tail of 4 units, the cmfb sets the rest of the tail
 XMT tail IB VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTC tail cmfb VSS VSS sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * cascodes
+* gm/ID 22 at l 2u, 0.26 uA/um; the gate sits one long-diode VGS above the tail node, so the
+* pair keeps about 0.15 V of drain-source voltage as the input common mode moves
 XM1C firstn cascode drainp VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2C firstp cascode drainn VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPC cascode biasp degenc VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCB cascode cascode tail VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * loads
+* 4 pmos units with 50 mV of degeneration: gm/ID 11 keeps their noise below that of the pair
 XM3A firstn biasp degen3a VDD sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XM4A firstp biasp degen4a VDD sg13_lv_pmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * second stage
+* pmos gm/ID 16.5 at l 0.5u, 0.67 uA/um, 1.6 uA per side from 3 nmos units
 XM6 OUTP firstn VDD VDD sg13_lv_pmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 OUTN firstp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM8 OUTP IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM9 OUTN IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * miller compensation
+* 0.25 pF: gm1/Cc near 17 MHz. The 400k zero resistor is far above 1/gm6 on purpose, to
+* put the zero on the output pole of the 2 pF load of stage 3.
 XRZP firstn zerop VSS rppd w=0.5u l=788u b=0
 XRZN firstp zeron VSS rppd w=0.5u l=788u b=0
 XCCP zerop OUTP cap_cmim w=13u l=13u
 XCCN zeron OUTN cap_cmim w=13u l=13u
 
 * cmfb
+* Output sensing on 1M rppd with 0.2 pF across each, so the sense node pole of the
+* rppd capacitance does not eat the loop's phase. The reference side current is
+* mirrored into the tail, which keeps the cmfb out of the differential noise.
+* pair gm/ID 25 at l 2u, 0.14 uA/um
 XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
 XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
 XCSP OUTP sense cap_cmim w=11.5u l=11.5u
@@ -47,6 +63,12 @@ XMC6 cmfb cmfb VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u pd
 XMCT cmtail IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up
+* With every node at 0 V the outputs can rest low with the pair starved: the inputs follow
+* the outputs through Rf, and nothing else holds them. The cmfb pair then steers all of its
+* current to the reference side. When the sense side carries less than about an eighth of the
+* reference side, detect falls and both inputs are pulled up by 0.8 uA each; in operation
+* detect sits near VDD and the switches leak below 1 nA. The sink is a stack of four units of
+* the cmfb mirror, so its ratio holds at every corner where a single long device would not.
 XMD1 detect cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS1 detect cmfb stack1 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS2 stack1 cmfb stack2 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -57,7 +79,7 @@ XMLN limitn biasp degenln VDD sg13_lv_pmos w=6u l=8u ng=3 as=2.04p ad=2.04p ps=1
 XMSP INP detect limitp VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN INN detect limitn VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* load degeneration
+* load degeneration, 50 mV each
 XR0 VDD degen0 VSS rppd w=0.5u l=179u b=0
 XRC VDD degenc VSS rppd w=0.5u l=358u b=0
 XR3A VDD degen3a VSS rppd w=0.5u l=90u b=0

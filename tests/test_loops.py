@@ -79,17 +79,62 @@ def test_value_at_interpolates():
 
 @pytest.mark.parametrize("content, message", [
     (None, "no data file"),
-    ("1 2\n", "fields"),
-    ("1 2 x\n" * 20, "could not convert"),
-    ("1 nan 0\n" * 20, "not finite"),
-    ("1 2 3\n", "rows"),
+    ("1 2 3\n", "fields"),
+    ("1 2 x 3 4\n" * 20, "could not convert"),
+    ("1 nan 0 1 1\n" * 20, "not finite"),
+    ("1 2 3 4 5\n", "rows"),
 ])
 def test_missing_or_garbled_data_fails(tmp_path, content, message):
     path = tmp_path / "loop.dat"
     if content is not None:
         path.write_text(content)
     with pytest.raises(loops.LoopError, match=message):
-        loops.read_response(path)
+        loops.read_vectors(path, 2)
+
+
+def probe_runs(open_gain, forward, source, volts, amps):
+    """What the two probe runs read at a break with a known forward impedance and return source."""
+    current_v = volts / (forward * (1 + open_gain) + source)
+    forward_v = forward * current_v
+    forward_i = forward * amps / (1 + forward * (1 + open_gain) / source)
+    current_i = -forward_i * (1 + open_gain) / source
+    return forward_v, current_v, forward_i, current_i
+
+
+@pytest.mark.parametrize("open_gain, forward, source, volts, amps", [
+    (100, 1e9, 1e3, 1.0, 1.0),
+    (100 * cmath.exp(-2j), 2e4 - 3e4j, 5e3 + 1e3j, 1.0, 0.5),
+    (-3 + 0.5j, 1e3, 1e5, 0.5, 1.0),
+    (0.2j, 50 - 1e3j, 1e6, 1.0, 1.0),
+])
+def test_loop_gain_recovers_the_return_ratio(open_gain, forward, source, volts, amps):
+    runs = probe_runs(open_gain, forward, source, volts, amps)
+    expected = open_gain * forward / (forward + source)
+    assert loops.loop_gain(*runs, volts) == pytest.approx(expected, rel=1e-9)
+
+
+def test_loading_is_not_ignored():
+    # an equal forward and source impedance halves the loop gain that a bare voltage ratio shows
+    runs = probe_runs(50, 1e4, 1e4, 1.0, 1.0)
+    assert abs(loops.loop_gain(*runs, 1.0)) == pytest.approx(25, rel=1e-9)
+
+
+def test_loop_from_files(tmp_path):
+    loop = loops.Loop("x", ("XS1",), (loops.Side("A", (("X", 0),)),), amplifier=("P", "N"))
+    voltage_rows, current_rows = [], []
+    for index in range(12):
+        frequency = 10.0 ** index
+        forward_v, current_v, forward_i, current_i = probe_runs(20 / (1 + 1j * frequency / 1e3), 1e6, 1e3, 1.0, 1.0)
+        voltage_rows.append(f"{frequency} {forward_v.real} {forward_v.imag} {current_v.real} {current_v.imag} 7 0")
+        current_rows.append(f"{frequency} {forward_i.real} {forward_i.imag} {current_i.real} {current_i.imag}")
+    (tmp_path / "v.dat").write_text("\n".join(voltage_rows) + "\n")
+    (tmp_path / "i.dat").write_text("\n".join(current_rows) + "\n")
+    rows, gain = loops.read_loop(loop, tmp_path / "v.dat", tmp_path / "i.dat")
+    assert rows[0][1] == pytest.approx(20 / (1 + 1e-3j) * 1e6 / (1e6 + 1e3), rel=1e-6)
+    assert gain[3][1] == 7
+    (tmp_path / "i.dat").write_text("\n".join(current_rows[1:] + current_rows[:1]) + "\n")
+    with pytest.raises(loops.LoopError, match="different frequencies"):
+        loops.read_loop(loop, tmp_path / "v.dat", tmp_path / "i.dat")
 
 
 NETLIST = """
@@ -121,7 +166,8 @@ def test_break_moves_only_listed_pins():
     body = copies["stage__probed__xs2"]
     assert "XA SUMP_fwd SUMN_fwd OUTP OUTN VDD VSS amp" in body
     assert "RIN INN SUMP 1k" in body
-    assert f"{probes['s2'][0]} SUMP SUMP_fwd dc 0 ac 0" in body
+    assert f"v{probes['s2'][0]} SUMP_fwd SUMP dc 0 ac 0" in body
+    assert f"i{probes['s2'][0]} 0 SUMP_fwd dc 0 ac 0" in body
     assert body[-1] == ".ends"
     assert cells["stage"][3].startswith("XA SUMP SUMN")
 
@@ -140,13 +186,16 @@ def test_breaks_at_several_levels_share_one_copy():
 def test_common_and_differential_drives():
     sides = (loops.Side("OP", (("X", 0),)), loops.Side("ON", (("X", 1),)))
     cells = loops.read_subckts(NETLIST)
-    common = loops.measure_lines(cells, loops.Loop("c", ("XS1",), sides, common=True), ["p0", "p1"], "c.dat", "c_gain.dat")
+    common = loops.measure_lines(cells, loops.Loop("c", ("XS1",), sides, common=True), ["p0", "p1"], ("c_v.dat", "c_i.dat"))
     assert "acphase=180" not in " ".join(common)
-    assert "let loop = -(v(xdut.xs1.op) + v(xdut.xs1.on)) / (v(xdut.xs1.op_fwd) + v(xdut.xs1.on_fwd))" in common
-    differential = loops.measure_lines(cells, loops.Loop("d", ("XS1",), sides), ["p0", "p1"], "d.dat", "d_gain.dat")
-    assert "alter v.xdut.xs1.p1 acphase=180" in differential
-    assert "let loop = -(v(xdut.xs1.op) - v(xdut.xs1.on)) / (v(xdut.xs1.op_fwd) - v(xdut.xs1.on_fwd))" in differential
-    assert differential[-2] == "alter v.xdut.xs1.p1 acmag=0"
+    assert "let forward = ((v(xdut.xs1.op_fwd) + v(xdut.xs1.on_fwd)) / 2)" in common
+    assert "let current = ((-i(v.xdut.xs1.vp0)) + (-i(v.xdut.xs1.vp1)))" in common
+    differential = loops.measure_lines(cells, loops.Loop("d", ("XS1",), sides), ["p0", "p1"], ("d_v.dat", "d_i.dat"))
+    assert "alter v.xdut.xs1.vp1 acphase=180" in differential
+    assert "alter i.xdut.xs1.ip1 acphase=180" in differential
+    assert "let forward = (v(xdut.xs1.op_fwd) - v(xdut.xs1.on_fwd))" in differential
+    assert "wrdata d_i.dat forward current" in differential
+    assert differential.index("alter v.xdut.xs1.vp0 acmag=0") < differential.index("alter i.xdut.xs1.ip0 acmag=0.5")
 
 
 def test_port_nets_take_the_names_above():
@@ -177,3 +226,86 @@ def test_break_on_wrong_net_or_pin_fails():
 def test_unterminated_subckt_fails():
     with pytest.raises(loops.LoopError):
         loops.read_subckts(".subckt a x\nR1 x 0 1\n")
+
+
+IDEAL_LOOP = """
+.subckt tacit_servo INP INN OUTP OUTN VCM VDD VSS
+XL INP VSS loopcell
+.ends
+.subckt loopcell X VSS
+E1 E VSS X VSS -100
+RO E X 1k
+R2 X VSS 3k
+RIN X VSS 10k
+CIN X VSS 1n
+.ends
+"""
+
+
+def test_probe_in_ngspice_gives_the_return_ratio(tmp_path):
+    # open gain 100 x 3k/4k behind 750 ohm, into 10k || 1 nF: the loop gain is known in closed form
+    cells = loops.read_subckts(IDEAL_LOOP)
+    loop = loops.Loop("t", ("XL",), (loops.Side("X", (("E1", 2), ("RIN", 0), ("CIN", 0))),))
+    copies, top, probes = loops.probed_cells(cells, [loop])
+    files = ("t_v.dat", "t_i.dat")
+    deck = "\n".join([
+        "ideal loop", IDEAL_LOOP, *("\n".join(body) for body in copies.values()),
+        f"XDUT inp inn outp outn vcm vdd 0 {top}", ".control", "set wr_singlescale",
+        "op", *loops.measure_lines(cells, loop, probes["t"], files), "quit 0", ".endc", ".end"])
+    (tmp_path / "t.sp").write_text(deck)
+    import subprocess
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60, check=True)
+    rows, _ = loops.read_loop(loop, tmp_path / files[0], tmp_path / files[1])
+    for frequency, value in rows[::40]:
+        forward = 1 / (1 / 10e3 + 2j * math.pi * frequency * 1e-9)
+        assert value == pytest.approx(75 * forward / (forward + 750), rel=1e-4)
+
+
+def test_return_side_break_keeps_the_port_forward():
+    cells = loops.read_subckts(NETLIST)
+    loop = loops.Loop("o", ("XS1", "XA"), (loops.Side("OUTP", (("XM2", 0),), returns=True),))
+    copies, _, probes = loops.probed_cells(cells, [loop])
+    body = copies["amp__probed__xs1__xa"]
+    assert "XM2 OUTP_ret INN TAIL VSS sg13_lv_nmos w=1u l=1u" in body
+    assert f"v{probes['o'][0]} OUTP OUTP_ret dc 0 ac 0" in body
+    assert f"i{probes['o'][0]} 0 OUTP dc 0 ac 0" in body
+    lines = loops.measure_lines(cells, loop, probes["o"], ("o_v.dat", "o_i.dat"))
+    assert "let forward = v(xdut.a)" in lines
+
+
+RAW = """Title: t
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdut.xs1.sump)\tvoltage
+\t2\tv(n.xdut.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t3\ti(vdd)\tcurrent
+\t4\tv(outp)\tvoltage
+Values:
+ 0\t1.2
+\t0.59
+\t0.3
+\t-5e-05
+\t0.6
+"""
+
+
+def test_operating_point_keeps_plain_nodes(tmp_path):
+    (tmp_path / "op.raw").write_text(RAW)
+    assert loops.read_operating_point(tmp_path / "op.raw") == {"vdd": 1.2, "xdut.xs1.sump": 0.59, "outp": 0.6}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no operating point"),
+    ("Title: t\n", "not an ascii raw"),
+    (RAW.replace("\t0.6\n", ""), "4 values for 5"),
+    (RAW.replace("0.59", "nan"), "not finite"),
+])
+def test_broken_operating_point_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "op.raw").write_text(text)
+    with pytest.raises(loops.LoopError, match=message):
+        loops.read_operating_point(tmp_path / "op.raw")
