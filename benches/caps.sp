@@ -12,7 +12,7 @@ XDUT inp inn outp outn vcm vdd 0 tacit_servo
 set num_threads=1
 * Newton from zero finds the chain's dead state, so the first operating point is
 * a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
-optran 0 0 0 2u 4m 10u
+optran 0 0 0 1u 4m 10u
 op
 * every cap_cmim of the three servos: two integrating capacitors and the
 * output compensation capacitor in each

@@ -14,7 +14,7 @@ XLOAD outp outn adc_load
 set num_threads=1
 * Newton from zero finds the chain's dead state, so the operating point is a
 * 4 ms power-up transient with a 10 us supply ramp
-optran 0 0 0 2u 4m 10u
+optran 0 0 0 1u 4m 10u
 * the servos settle within a few of their 100 us time constants, so only
 * the last five cycles of the 1 ms burst are measured
 tran 0.1u 1.1m 0 0.25u

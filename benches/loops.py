@@ -242,10 +242,10 @@ def deck_text(loops, cells, header, netlist, files, nodesets=None):
     if nodesets is None:
         # Newton from zero finds the chain's dead state, so the operating point is a
         # 4 ms power-up transient with a 10 us supply ramp, as in the other benches
-        control = ["optran 0 0 0 2u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
+        control = ["optran 0 0 0 1u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
     else:
         # every ac run starts its Newton iterations from the power-up operating point
-        control = ["optran 1 0 0 2u 4m 10u"]
+        control = ["optran 1 0 0 1u 4m 10u"]
         for loop in loops:
             control += measure_lines(cells, loop, probes[loop.name], files[loop.name])
     guesses = [f".nodeset v({name})={value:.9g}" for name, value in (nodesets or {}).items()]

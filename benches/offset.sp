@@ -11,28 +11,28 @@ XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
 XRBREF rbtop 0 0 rppd w=1u l=35u b=5
-IRBREF 0 rbtop 1u
+VRBREF rbtop 0 0.1
 
 .control
 set num_threads=1
 * Newton from zero finds the chain's dead state, so the first operating point is
 * a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
-optran 0 0 0 2u 4m 10u
+optran 0 0 0 1u 4m 10u
 let sign = 1
 while sign > -2
   alter vs dc = sign * 10m
   op
-  let iref = v(xdut.xbias.nr) / (v(rbtop) / 1u)
+  let iref = -v(xdut.xbias.nr) * i(vrbref) / 0.1
   let cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2 - v(vcm)
   let cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2 - v(vcm)
   let cm3 = (v(outp) + v(outn)) / 2 - v(vcm)
-  let alive = (iref >= 0.2u) & (abs(cm1) < 0.05) & (abs(cm2) < 0.05) & (abs(cm3) < 0.05)
+  let alive = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05)
   * a dead or latched operating point reads as the whole supply
   let offset_mv = abs(v(outp) - v(outn)) * 1000
   if alive = 0
     let offset_mv = v(vdd) * 1000
   end
-  echo "state at $&sign: iref $&iref cm $&cm1 $&cm2 $&cm3"
+  echo "state at $&sign: iref $&iref cm $&cm1 $&cm2 $&cm3 alive $&alive"
   if sign > 0
     echo "pos_mv = $&offset_mv"
   else

@@ -14,7 +14,7 @@ XLOAD outp outn adc_load
 set num_threads=1
 * Newton from zero finds the chain's dead state, so the first operating point is
 * a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
-optran 0 0 0 2u 4m 10u
+optran 0 0 0 1u 4m 10u
 op
 ac lin 1 40k 40k
 let gain = mag(v(outp) - v(outn))

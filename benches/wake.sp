@@ -14,7 +14,7 @@ XLOAD outp outn adc_load
 
 * replica of the bias block's RB, to read the reference current from the voltage across RB
 XRBREF rbtop 0 0 rppd w=1u l=35u b=5
-IRBREF 0 rbtop 1u
+VRBREF rbtop 0 0.1
 
 .control
 set num_threads=1
@@ -25,11 +25,14 @@ let record = 4m
 
 let runs = 0
 while runs < 2
+  * the slow ramp needs short steps where the chain snaps out of its low state
+  let step = 2u
   if runs = 1
     alterparam ramp=1m
     reset
+    let step = 0.2u
   end
-  tran 0.5u 4m 0 2u
+  tran 0.5u 4m 0 $&step
   let vd = v(outp) - v(outn)
   let points = length(vd)
   let final = vd[points - 1]
@@ -42,17 +45,16 @@ while runs < 2
     let index = index - 1
   end
   let settle = time[index]
-  let rb = v(rbtop)[points - 1] / 1u
-  let iref = v(xdut.xbias.nr)[points - 1] / rb
+  let iref = -v(xdut.xbias.nr)[points - 1] * i(vrbref)[points - 1] / 0.1
   let vcm = v(vcm)[points - 1]
   let cm1 = (v(xdut.out1p)[points - 1] + v(xdut.out1n)[points - 1]) / 2 - vcm
   let cm2 = (v(xdut.out2p)[points - 1] + v(xdut.out2n)[points - 1]) / 2 - vcm
   let cm3 = (v(outp)[points - 1] + v(outn)[points - 1]) / 2 - vcm
-  let alive = (iref >= 0.2u) & (abs(cm1) < 0.05) & (abs(cm2) < 0.05) & (abs(cm3) < 0.05) & (abs(final) < 0.025)
+  let alive = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05) * (abs(final) lt 0.025)
   if alive = 0
     let settle = record
   end
-  echo "run $&runs: iref $&iref cm $&cm1 $&cm2 $&cm3 out $&final"
+  echo "run $&runs: iref $&iref cm $&cm1 $&cm2 $&cm3 out $&final alive $&alive"
   if runs = 0
     meas tran supply avg i(vdd) from=3.5m to=4m
     let idd_ua = -supply * 1e6
