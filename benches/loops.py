@@ -377,11 +377,15 @@ def unwrapped_phases(rows):
 
 
 def phase_margin(rows, servo=False):
-    """Least margin over every unity crossing; 0 for a loop of positive-feedback sign."""
-    reference = value_at(rows, 10.0) if servo else rows[0][1]
-    if reference.real < 0 and (servo or abs(reference) > 1):
+    """Least margin over every unity crossing; 0 for a servo loop of positive-feedback sign at 10 Hz."""
+    if servo and value_at(rows, 10.0).real < 0:
         return 0.0
     phases = unwrapped_phases(rows)
+    # a loop that starts with gain and the sign of positive feedback is counted from -180 deg,
+    # so that its further lag reads as a negative margin
+    first = rows[0][1]
+    if first.real < 0 and abs(first) > 1 and phases[0] > 0:
+        phases = [phase - 360 for phase in phases]
     margins = []
     for index in range(len(rows) - 1):
         (f_low, low), (f_high, high) = rows[index], rows[index + 1]

@@ -13,9 +13,12 @@ XMP0 biasp biasp degen0 VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=8.6
 * pair: gm/ID 25, 0.14 uA/um at l 2u; 12u/3u for 1.1 uA, with area for flicker noise
 XM1 drainp INP tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 XM2 drainn INN tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* fixed tail of 4 units, the cmfb sets the rest of the tail
-XMT tail IB VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTC tail cmfb VSS VSS sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* fixed tail of 3 units, the cmfb sets the rest of the tail
+* The cmfb share is about 0.9 of 2.4 uA, so it can absorb the load-to-tail mismatch of
+* a 3 sigma sample. With a 16% share it ran out of range and left the output common
+* mode 50 to 60 mV low in 2 of 30 samples.
+XMT tail IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTC tail cmfb VSS VSS sg13_lv_nmos w=7u l=2u ng=7 as=2.38p ad=2.38p ps=15.4u pd=15.4u
 
 * cascodes
 * gm/ID 22 at l 2u, 0.26 uA/um; the gate sits one long-diode VGS above the tail node, so the
@@ -54,8 +57,12 @@ XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
 XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
 XCSP OUTP sense cap_cmim w=11.5u l=11.5u
 XCSN OUTN sense cap_cmim w=11.5u l=11.5u
-XMC1 cmsense sense cmtail VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2 cmref VCM cmtail VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 190k of rppd under each side of the pair brings its gm back to what it was before the
+* cmfb share of the tail was raised, so the cm loop keeps its phase margin at ff_hot
+XMC1 cmsense sense cmdegp VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 cmref VCM cmdegn VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRCP cmdegp cmtail VSS rppd w=0.5u l=374u b=0
+XRCN cmdegn cmtail VSS rppd w=0.5u l=374u b=0
 XMC3 cmsense cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4 cmref cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

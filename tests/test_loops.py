@@ -45,12 +45,19 @@ def test_margin_tells_30_from_60_degrees():
     assert narrow == pytest.approx(30, abs=1)
 
 
-def test_positive_feedback_reads_zero():
+def test_positive_feedback_reads_zero_or_less():
     function = two_pole(-20, 10, 1e4)
-    assert loops.phase_margin(sweep(function)) == 0.0
-    servo = lambda s: -20 / (1 + s / (2 * math.pi * 50))
-    assert loops.phase_margin(sweep(servo), servo=True) == 0.0
-    assert loops.phase_margin(sweep(lambda s: -servo(s)), servo=True) > 80
+    assert loops.phase_margin(sweep(function)) == pytest.approx(-90, abs=2)
+    # an open-loop pole in the right half plane: one encirclement, stable, with a margin at unity
+    first, second = 2.0, 7.3e5
+    unstable_pole = lambda s: -2e5 / (1 - s / (2 * math.pi * first)) / (1 + s / (2 * math.pi * second))
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(unstable_pole(2j * math.pi * middle)) > 1 else (low, middle)
+    lag = -180 + math.degrees(math.atan(low / first) - math.atan(low / second))
+    assert loops.phase_margin(sweep(unstable_pole)) == pytest.approx(180 + lag, abs=0.5)
+    assert 60 < 180 + lag < 70
 
 
 def test_least_margin_whichever_crossing_is_worse():
