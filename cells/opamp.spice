@@ -57,12 +57,12 @@ XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
 XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
 XCSP OUTP sense cap_cmim w=11.5u l=11.5u
 XCSN OUTN sense cap_cmim w=11.5u l=11.5u
-* 190k of rppd under each side of the pair brings its gm back to what it was before the
-* cmfb share of the tail was raised, so the cm loop keeps its phase margin at ff_hot
+* 90k of rppd under each side of the pair takes back part of the loop gain that the larger
+* cmfb share of the tail added, so the cm loop keeps 45 deg at ff_hot
 XMC1 cmsense sense cmdegp VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2 cmref VCM cmdegn VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRCP cmdegp cmtail VSS rppd w=0.5u l=374u b=0
-XRCN cmdegn cmtail VSS rppd w=0.5u l=374u b=0
+XRCP cmdegp cmtail VSS rppd w=0.5u l=177u b=0
+XRCN cmdegn cmtail VSS rppd w=0.5u l=177u b=0
 XMC3 cmsense cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4 cmref cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
