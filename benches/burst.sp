@@ -17,7 +17,7 @@ set num_threads=1
 * Newton from zero finds the chain's dead state, so the operating point is a
 * 4 ms power-up transient with a 10 us supply ramp
 optran 0 0 0 1u 4m 10u
-tran 0.1u 1.6m 0 0.5u
+tran 0.1u 1.6m 0 0.25u
 let vd = v(outp) - v(outn)
 let points = length(vd)
 let dev = abs(vd - vd[points - 1])

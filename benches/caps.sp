@@ -10,10 +10,8 @@ XDUT inp inn outp outn vcm vdd 0 tacit_servo
 
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the first operating point is
-* a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
-optran 0 0 0 1u 4m 10u
-op
+* one short step with initial conditions sets every device up; its values are not used
+tran 1n 2n 0 1n uic
 * every cap_cmim of the three servos: two integrating capacitors and the
 * output compensation capacitor in each
 let servo_pf = 0

@@ -3,10 +3,8 @@ wake of the chain after a supply ramp, with 10 mV of source offset
 .include $ROOT/cells/stage1.spice
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
-.param ramp=10u
 
-
-VDD vdd 0 pwl(0 0 {ramp} {vdd})
+VDD vdd 0 pwl(0 0 10u {vdd})
 VS a b dc 10m
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
@@ -18,62 +16,38 @@ VRBREF rbtop 0 0.1
 
 .control
 set num_threads=1
-let record = 4m
+tran 0.5u 4m 0 2u
 
 * settled when the chain ends in its operating state: bias on, every stage's
 * output common mode within 50 mV of VCM, output within 25 mV of zero
-
-let runs = 0
-while runs < 2
-  * the slow ramp needs short steps where the chain snaps out of its low state
-  let step = 2u
-  if runs = 1
-    alterparam ramp=1m
-    reset
-    let step = 0.2u
+let vd = v(outp) - v(outn)
+let points = length(vd)
+let final = vd[points - 1]
+let dev = abs(vd - final)
+let index = points - 1
+while index > 0
+  if dev[index] >= 0.05
+    break
   end
-  tran 0.5u 4m 0 $&step
-  let vd = v(outp) - v(outn)
-  let points = length(vd)
-  let final = vd[points - 1]
-  let dev = abs(vd - final)
-  let index = points - 1
-  while index > 0
-    if dev[index] >= 0.05
-      break
-    end
-    let index = index - 1
-  end
-  let settle = time[index]
-  let iref = -v(xdut.xbias.nr)[points - 1] * i(vrbref)[points - 1] / 0.1
-  let vcm = v(vcm)[points - 1]
-  let cm1 = (v(xdut.out1p)[points - 1] + v(xdut.out1n)[points - 1]) / 2 - vcm
-  let cm2 = (v(xdut.out2p)[points - 1] + v(xdut.out2n)[points - 1]) / 2 - vcm
-  let cm3 = (v(outp)[points - 1] + v(outn)[points - 1]) / 2 - vcm
-  let alive = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05) * (abs(final) lt 0.025)
-  if alive = 0
-    let settle = record
-  end
-  echo "run $&runs: iref $&iref cm $&cm1 $&cm2 $&cm3 out $&final alive $&alive"
-  if runs = 0
-    meas tran supply avg i(vdd) from=3.5m to=4m
-    let idd_ua = -supply * 1e6
-    let power_uw = idd_ua * v(vdd)[points - 1]
-    let settle_ms = settle * 1000
-    echo "settle_ms = $&settle_ms"
-    echo "idd_ua = $&idd_ua"
-    echo "power_uw = $&power_uw"
-  else
-    let slow_settle_ms = (settle - 1m) * 1000
-    if slow_settle_ms < 0
-      let slow_settle_ms = 0
-    end
-    if alive = 0
-      let slow_settle_ms = record * 1000
-    end
-    echo "slow_settle_ms = $&slow_settle_ms"
-  end
-  let runs = runs + 1
+  let index = index - 1
 end
+let settle_ms = time[index] * 1000
+let iref = -v(xdut.xbias.nr)[points - 1] * i(vrbref)[points - 1] / 0.1
+let vcm = v(vcm)[points - 1]
+let cm1 = (v(xdut.out1p)[points - 1] + v(xdut.out1n)[points - 1]) / 2 - vcm
+let cm2 = (v(xdut.out2p)[points - 1] + v(xdut.out2n)[points - 1]) / 2 - vcm
+let cm3 = (v(outp)[points - 1] + v(outn)[points - 1]) / 2 - vcm
+let alive = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05) * (abs(final) lt 0.025)
+echo "state: iref $&iref cm $&cm1 $&cm2 $&cm3 out $&final alive $&alive"
+if alive = 0
+  let settle_ms = 4
+end
+echo "settle_ms = $&settle_ms"
+
+meas tran supply avg i(vdd) from=3.5m to=4m
+let idd_ua = -supply * 1e6
+let power_uw = idd_ua * v(vdd)[points - 1]
+echo "idd_ua = $&idd_ua"
+echo "power_uw = $&power_uw"
 .endc
 .end

@@ -65,9 +65,11 @@ XMCT cmtail IB VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd
 * With every node at 0 V the outputs can rest low with the pair starved: the inputs follow
 * the outputs through Rf, and nothing else holds them. The cmfb pair then steers all of its
 * current to the reference side. When the sense side carries less than about a quarter of the
-* reference side, detect falls and both inputs are pulled up by 1.4 uA each; in operation
+* reference side, detect falls and both inputs are pulled up by 4.5 uA each; in operation
 * detect sits near VDD and the switches leak below 1 nA. The sink is a stack of eight units of
 * the cmfb mirror, so its ratio holds at every corner where a single long device would not.
+* In the chain at ss_cold, 1.4 uA lifted the summing nodes only to 0.32 V through Rf and Rinj
+* to the low outputs, short of the pair's threshold, so the pull-up is three times that.
 XMD1 detect cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS1 detect cmfb stack1 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS2 stack1 cmfb stack2 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -77,8 +79,8 @@ XMDS5 stack4 cmfb stack5 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 XMDS6 stack5 cmfb stack6 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS7 stack6 cmfb stack7 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS8 stack7 cmfb VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLP limitp biasp degenlp VDD sg13_lv_pmos w=10u l=8u ng=5 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMLN limitn biasp degenln VDD sg13_lv_pmos w=10u l=8u ng=5 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMLP limitp biasp degenlp VDD sg13_lv_pmos w=32u l=8u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
+XMLN limitn biasp degenln VDD sg13_lv_pmos w=32u l=8u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
 XMSP INP detect limitp VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN INN detect limitn VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -87,7 +89,7 @@ XR0 VDD degen0 VSS rppd w=0.5u l=179u b=0
 XRC VDD degenc VSS rppd w=0.5u l=179u b=0
 XR3A VDD degen3a VSS rppd w=0.5u l=21u b=0
 XR4A VDD degen4a VSS rppd w=0.5u l=21u b=0
-XRLP VDD degenlp VSS rppd w=0.5u l=71u b=0
-XRLN VDD degenln VSS rppd w=0.5u l=71u b=0
+XRLP VDD degenlp VSS rppd w=0.5u l=22u b=0
+XRLN VDD degenln VSS rppd w=0.5u l=22u b=0
 
 .ends opamp_ln
