@@ -10,7 +10,7 @@ XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
-XRBREF rbtop 0 0 rppd w=1u l=35u b=5
+XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
 .control

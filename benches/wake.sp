@@ -10,8 +10,9 @@ XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
-* replica of the bias block's RB, to read the reference current from the voltage across RB
-XRBREF rbtop 0 0 rppd w=1u l=35u b=5
+* replica of the bias cell's RB (XRB, kept equal to it), to read the reference current
+* from the voltage across RB
+XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
 .control

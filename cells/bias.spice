@@ -15,8 +15,9 @@ XM2CS N2 VN NR VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 XM2D NB VN N2 VSS sg13_lv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM2DS N2 VN NR VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* RB about 56 kOhm (215 squares), trimmed in simulation for 1 uA at tt
-XRB NR VSS VSS rppd w=1u l=35u b=5
+* RB about 59 kOhm (227 squares), trimmed in simulation for 0.95 uA at tt, which keeps
+* the chain under 100 uW at ff_hot where the weak-inversion current runs 43% high
+XRB NR VSS VSS rppd w=1u l=37u b=5
 
 * pmos mirror, unit 5u/2u for 0.5 uA (gm/ID 20, l 2u: 0.1 uA/um)
 XM3A VN NB VDD VDD sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
