@@ -18,7 +18,7 @@ optran 0 0 0 1u 4m 10u
 op
 ac lin 1 40k 40k
 let gain = mag(v(outp) - v(outn))
-let amplitude = 0.5 / gain[0]
+let amplitude = 0.5 / gain
 alter @vs[sin] = [ 0 $&amplitude 40k 0 ]
 
 * 20 settled cycles after 1 ms, a 2 kHz bin grid with the harmonics on bins

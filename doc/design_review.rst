@@ -49,8 +49,8 @@ limit was eased.
        conduction is odd in the voltage across it and the integrator input
        stays at the output common mode. The servo OTA's input range covers
        VCM +/- 0.1 V.
-     - thd and burst benches (stretch rows), wake row, servo block bench at
-       250 mV a side
+     - thd and burst benches (stretch rows) and the wake row; the servo
+       block bench at 250 mV a side is on the pending list
    * - 4
      - Benches that judge a run against its own last sample pass a dead or
        latched chain: a start-up that fails on the 1 ms ramp reads 0 us, a
@@ -72,7 +72,9 @@ limit was eased.
      - medium
      - Restated as 20% up to 50 mV a side, with a symmetric current limit
        beyond.
-     - servo block bench
+     - not covered in the project yet: the servo block bench is on the
+       pending list. A block bench that is not kept read 16.4% at tt and
+       21.5% at ss_cold, which is also on the pending list
    * - 6
      - The transducer floats in common mode. With every node starting at
        0 V, stage 1's inputs follow its outputs through Rf, its NMOS pair is
@@ -83,6 +85,9 @@ limit was eased.
      - high
      - Every bench drives the transducer from a floating source. Each
        op-amp has a start-up pull-up on its input nodes that does not depend
-       on its outputs. The wake bench repeats its state check after a 1 ms
-       supply ramp.
-     - wake row and the project's own row ``wake_slow_ramp``
+       on its outputs, switched on while its CMFB sees the outputs low. The
+       case held with 1.4 uA of pull-up in stage 1 at ss_cold, so stage 1's
+       is 4.5 uA. The wake_slow bench repeats the wake state check after a
+       1 ms supply ramp.
+     - wake row and the project's own row ``wake_slow_ramp``, which has no
+       figure at ss_cold yet (pending list)

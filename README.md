@@ -1,0 +1,65 @@
+# tacit-servo
+
+tacit-servo is the fully differential receive channel for the piezo transducer of
+an air-coupled ultrasonic ranging chip, on IHP SG13G2 with sg13_lv devices only.
+It gives 60 dB of gain from 20 to 80 kHz on about 63 uW at 1.2 V, from 1.08 to
+1.32 V and -20 to 85 C. The transducer is coupled at DC, so no coupling
+capacitor is needed on or off the die.
+
+The gain is split into three inverting 20 dB stages with rppd feedback, and each
+stage carries its own DC servo. A servo integrates its stage's differential output
+through a split PMOS active resistor onto cap_cmim and injects the result into the
+stage's summing nodes through an rppd resistor. Three loops around 20 dB each need
+about a seventeenth of the capacitance that one loop around the whole 60 dB would
+need for the same high-pass corner. The servos hold 26 pF of cap_cmim in all.
+
+```
+            stage1                  stage                   stage
+INP ─Rin─┬─[opamp_ln]─┬─OUT1─Rin─┬─[opamp]─┬─OUT2─Rin─┬─[opamp]─┬─ OUTP
+INN ─Rin─┤  └──Rf───┘ │          ┤ └──Rf──┘ │          ┤ └──Rf──┘ │  OUTN
+         └─Rinj─[servo]◄┘        └Rinj─[servo]◄┘        └Rinj─[servo]◄┘
+bias: weak-inversion beta multiplier with start-up, 0.5 uA into every block, VCM = VDD/2
+```
+
+## Results
+
+Every figure below is from the transistor schematic (no layout is drawn yet),
+simulated with `signoff sim signoff/tacit_servo.toml BENCH --corner CORNER` at
+the commit that last changed this table. The transducer is modelled at resonance
+as 1 kOhm in two 500 Ohm halves with 1 nF across the inputs, driven from a
+floating source, and the output is loaded by 2 pF per side.
+
+RESULTS_TABLE
+
+Rows not met, and parts of the specification not built yet, are listed with
+their reasons in `signoff/pending`.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design
+machines (`signoff help`), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A
+run that ends `SIGNOFF OPEN` has failed only on items of the pending list.
+
+Run the chain at the typical corner and print its figures:
+
+    make chain
+
+Pass the tests (gm/ID tables, the unit tests of the bench scripts, and `signoff
+run` on every configuration in `signoff/`):
+
+    make test
+
+`make chain CORNER=ss_cold` runs another corner, and `make bench BENCH=loops
+CORNER=ff_hot` one bench.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block: bias, opamp_ln, opamp, servo, stage1, stage, tacit_servo |
+| benches/ | ngspice decks, one a figure group, and the loop-gain script `loops.py` |
+| tools/gmid.py | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept from the kit at every corner into build/gmid/ |
+| signoff/ | the locked limits, the configuration, and the pending list |
+| tests/ | unit tests of the scripts, and the planted faults in tests/faults/ |
+| doc/ | the design review table and the design notes |
