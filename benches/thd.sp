@@ -21,18 +21,24 @@ let gain = mag(v(outp) - v(outn))
 let amplitude = 0.5 / gain
 alter @vs[sin] = [ 0 $&amplitude 40k 0 ]
 
-* 20 settled cycles after 1 ms, a 2 kHz bin grid with the harmonics on bins
-set specwindow=none
+* 20 settled cycles after 1 ms; each harmonic's amplitude is the mean of the
+* output times a cosine and a sine over the whole cycles
 tran 0.05u 1.5m 1m 0.05u
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
-fft vd
-let spectrum = mag(vd)
-let fundamental = spectrum[20]
-let harmonics = sqrt(spectrum[40]^2 + spectrum[60]^2 + spectrum[80]^2 + spectrum[100]^2 + spectrum[120]^2)
-let thd_db = 20 * log10(harmonics / fundamental)
-let peak_to_peak = 2 * fundamental
-echo "vpp = $&peak_to_peak"
+let points = length(vd)
+let vd = vd[0, points - 2]
+let phase = 2 * pi * 40k * (time[0, points - 2] - 1m)
+let fundamental = 2 * sqrt(mean(vd * cos(phase))^2 + mean(vd * sin(phase))^2)
+let power = 0
+let order = 2
+while order <= 6
+  let power = power + 4 * (mean(vd * cos(order * phase))^2 + mean(vd * sin(order * phase))^2)
+  let order = order + 1
+end
+let thd_db = 10 * log10(power) - 20 * log10(fundamental)
+let vpp = 2 * fundamental
+echo "vpp = $&vpp"
 echo "thd_db = $&thd_db"
 .endc
 .end
