@@ -75,8 +75,10 @@ common-mode current step on the outputs settled with no ringing. The loops bench
 now breaks the common-mode loop between the first stage and the Miller second
 stage, where the CMFB loop and the loop through Rf both pass and the second
 stage keeps its Miller capacitor, and corrects for the loading at the break with
-a second, current-injection run. Its figures agree within 2 deg with an
-independent measurement that broke the CMFB loop at its reference mirror.
+a second, current-injection run. Before the CMFB change below, its figures at tt
+agreed within 2 deg with a measurement that broke the CMFB loop at its reference
+mirror in a copy of each op-amp (54.8, 95.1 and 67.7 deg against 56.6, 94.4 and
+68.3 deg for stages 1, 2 and 3).
 
 Stage 2 common mode under mismatch
 ----------------------------------
@@ -114,9 +116,27 @@ small-signal value at 50 mV a side at tt, but 21.5% at ss_cold, where the
 replica gate is 154 mV above VSS. Moving the halves further into moderate
 inversion would take the replica gate below 150 mV. This is open.
 
-Bias current over corners
--------------------------
+Bias current over corners and the power row
+-------------------------------------------
 
 The bias outputs run 43% above tt at ff_hot and 27% below at ss_cold, more than
-the 31% the budget assumed for ff_hot. The power row at ff_hot has the less
-margin for it.
+the 31% the budget assumed for ff_hot. With 1 uA in each branch at tt the chain
+drew 76.7 uA at ff_hot, 101.3 uW against 100 uW (wake bench at ff_hot). RB is
+now trimmed for 0.95 uA at tt, which gives 71.9 uA and 95.0 uW at ff_hot and
+49.2 uA at tt (wake bench).
+
+Power-up operating point in mismatch samples
+--------------------------------------------
+
+With 1 us steps the power-up transient stopped with a time step too small in
+one mismatch sample of 30 at tt (sample 25), and with 2 us steps in another
+(sample 19). The offset bench now takes 0.5 us steps, with which all 30 samples
+run (offset bench, tt, 30 samples).
+
+Distortion bench
+----------------
+
+The first THD bench took harmonics from ngspice's fft, which padded the 0.5 ms
+record to a power of two, so bin 20 was no longer 40 kHz and the bench read
++6.8 dB. The bench now takes each harmonic from the mean of the output times a
+cosine and a sine over 20 whole cycles, and reads -57.5 dB at 1.0 Vpp at tt.
