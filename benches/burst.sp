@@ -4,6 +4,9 @@ recovery of the chain after a 0.5 ms, 100 mV, 40 kHz burst at the source
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
+* With the default trtol of 7, ngspice stops with a time step too small at ss_cold where
+* the chain leaves its low state or comes out of overload; 1 takes shorter steps there.
+.option trtol=1
 VDD vdd 0 {vdd}
 * the second sine starts 20 cycles later in antiphase, so the burst ends at a zero crossing
 VBURST a mid dc 0 sin(0 100m 40k 0.1m)

@@ -4,6 +4,9 @@ wake of the chain after a 1 ms supply ramp, with 10 mV of source offset and the 
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
+* With the default trtol of 7, ngspice stops with a time step too small at ss_cold where
+* the chain leaves its low state or comes out of overload; 1 takes shorter steps there.
+.option trtol=1
 VDD vdd 0 pwl(0 0 1m {vdd})
 VS a b dc 10m
 XSRC a b inp inn transducer

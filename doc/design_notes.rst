@@ -37,10 +37,13 @@ With a 1 ms supply ramp at ss_cold the chain stayed in its low state: the stage
 1 outputs rested at 0.07 V, the summing nodes at 0.32 V and the start-up
 pull-ups of 1.4 uA could not lift them further through Rf and Rinj into the low
 outputs (bench ``wake_slow``, before the fix). The pull-up of opamp_ln is now
-4.5 uA. It is switched off by the start-up detector in operation. The chain now
-leaves its low state at VDD = 0.6 V, and ngspice then stops with a time step too
-small at that transition even with a 0.2 us step limit (bench ``wake_slow`` at
-ss_cold). That case is on the pending list.
+4.5 uA. It is switched off by the start-up detector in operation. The chain then
+leaves its low state at VDD = 0.6 V, where ngspice stopped with a time step too
+small, with a 0.2 us step limit and with a 0.05 us one. With ``trtol=1`` in
+place of the default 7 the run completes, and the output settles 0.97 ms after
+the end of the ramp with the chain in its operating state (bench ``wake_slow`` at
+ss_cold). The burst bench stopped the same way at ss_cold during the 100 mV burst
+and runs with the same option.
 
 Start-up detection in the op-amps
 ---------------------------------

@@ -89,5 +89,4 @@ limit was eased.
        case held with 1.4 uA of pull-up in stage 1 at ss_cold, so stage 1's
        is 4.5 uA. The wake_slow bench repeats the wake state check after a
        1 ms supply ramp.
-     - wake row and the project's own row ``wake_slow_ramp``, which has no
-       figure at ss_cold yet (pending list)
+     - wake row and the project's own row ``wake_slow_ramp``
