@@ -24,14 +24,14 @@ bias: weak-inversion beta multiplier with start-up, 0.5 uA into every block, VCM
 ## Results
 
 Every figure below is from the transistor schematic, since no layout is drawn
-yet. All come from one run: `make test` in a fresh clone of commit e43da69 with
-an empty HOME, whose `signoff run signoff/tacit_servo.toml` took 8 min 59 s on 8
-cores and ended `SIGNOFF OPEN`. The figures are that run's
-`build/signoff/tacit_servo/spec/values.csv`, and for the rows that gave no value
-at a corner and the loops bench's extra figures, its run logs. The transducer is
-modelled at resonance as 1 kOhm in two 500 Ohm halves with 1 nF across the
-inputs, driven from a floating source, and the output is loaded by 2 pF per side.
-"No figure" marks a corner where ngspice stopped with a time step too small.
+yet. All come from one run: `make test` (`bash .ci/run`) in a fresh clone of
+commit a3a0046 with an empty HOME, whose `signoff run signoff/tacit_servo.toml`
+took 10 min on 8 cores and ended `SIGNOFF OPEN` with the planted fault caught.
+The figures are that run's `build/signoff/tacit_servo/spec/values.csv`, and for
+the project's own row, the stretch row that missed and the loops bench's extra
+figures, its run logs. The transducer is modelled at resonance as 1 kOhm in two
+500 Ohm halves with 1 nF across the inputs, driven from a floating source, and
+the output is loaded by 2 pF per side.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ inputs, driven from a floating source, and the output is loaded by 2 pF per side
 | power | wake.power_uw (uW) | at most 100 | 59.1 | 36.9 | 54.7 | 95 |
 | servo_cap | caps.servo_pf (pF) | at most 30 | 26 | 28.6 | 28.6 | 23.4 |
 | wake | wake.settle_ms (ms) | at most 2 | 0.645 | 0.87 | 0.779 | 0.488 |
-| wake_slow_ramp | wake_slow.settle_ms (ms) | at most 2 (own row) | 0.356 | no figure | 0.567 | 0 |
+| wake_slow_ramp | wake_slow.settle_ms (ms) | at most 2 (own row) | 0.356 | 0.972 | 0.567 | 0 |
 | pm_stage1 | loops.stage1_dm_deg (deg) | at least 45 | 83.5 | 84.9 | 85 | 82 |
 | pm_stage1_cm | loops.stage1_cm_deg (deg) | at least 45 | 54.1 | 56.4 | 56.2 | 50.6 |
 | pm_stage2 | loops.stage2_dm_deg (deg) | at least 45 | 94.7 | 111 | 112 | 84.1 |
@@ -67,7 +67,7 @@ inputs, driven from a floating source, and the output is loaded by 2 pF per side
 | bias_start_fast | startup.fast_us (us) | at most 50 | 0 | 0 | 0 | 0 |
 | bias_start_slow | startup.slow_us (us) | at most 50 | 0 | 0 | 0 | 0 |
 | thd | thd.thd_db (dB) | at most -46 (stretch) | -57.5 | -57.6 | -58.7 | -55.8 |
-| burst_recovery | burst.recover_us (us) | at most 200 (stretch) | 239 | no figure | 259 | 185 |
+| burst_recovery | burst.recover_us (us) | at most 200 (stretch) | 239 | 300 | 259 | 185 |
 | offset_pos_mismatch | offset.pos_mv (mV), worst of 30 | at most 25, 30 samples at tt | 6.99 |  |  |  |
 | offset_neg_mismatch | offset.neg_mv (mV), worst of 30 | at most 25, 30 samples at tt | 8.27 |  |  |  |
 | | loops.servo1_dc_gain (Gm Rf) | at least 20 (plan) | 24.2 | 20.7 | 22.6 | 28 |
