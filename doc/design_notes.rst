@@ -65,7 +65,8 @@ Servo mirror pole
 
 With one scaling parameter, servo 1's mirror pole came out too low and its
 integrator loop had 48 deg. A second parameter, ``tail``, scales the input
-stage apart from the output branches, which gives 66.6 deg at tt (loops bench).
+stage apart from the output branches, which gives 67.1 deg at tt (loops bench in
+the CI run of a3a0046).
 
 Measuring the common-mode loops
 -------------------------------
@@ -93,7 +94,8 @@ of range against the load-to-tail mismatch. Raising the CMFB share to 37% fixed
 every sample but cut stage 3's common-mode margin at ff_hot to 40.5 deg, and a
 16 times larger CMFB pair cut it further to 29.8 deg. The fix keeps the 37% share
 and puts 90 kOhm of rppd under each side of the CMFB pair: every sample passes
-(8.0 mV worst output offset) and stage 3 keeps 50.8 deg at ff_hot.
+(8.3 mV worst output offset) and stage 3 keeps 49.9 deg at ff_hot (offset and
+loops benches in the CI run of a3a0046).
 
 Bias supply sensitivity
 -----------------------
@@ -108,8 +110,8 @@ At ff_hot the differential return ratio of stage 3, broken at the op-amp's input
 gates, is -2e5 at 0.1 Hz and rises in phase towards -90 deg: an open-loop pole
 in the right half plane near 2 Hz. The Nyquist plot makes one counter-clockwise
 encirclement of -1, so the closed loop is stable, and the loops bench counts
-such a loop's phase from -180 deg (58.4 deg at unity). The cause of the pole has
-not been found and is on the pending list.
+such a loop's phase from -180 deg (59.2 deg at unity in the CI run of a3a0046).
+The cause of the pole has not been found and is on the pending list.
 
 Active resistor linearity at ss_cold
 ------------------------------------
