@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it at the worst corner and reported only
-faults they could show. A second reading of the plan and the specification
-added case 6. Each fault below was fixed in the plan or the circuit, and no
-limit was eased.
+The design review of the plan worked concrete cases through it at the worst
+corner and kept only the faults it could show. A second reading of the plan and
+the specification added case 6. Each fault below was fixed in the plan or the
+circuit, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
