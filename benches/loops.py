@@ -194,18 +194,18 @@ def source_name(kind, path, probe):
 
 
 def injections(loop):
-    """Drive of each side, and the amplitudes V0 and I0 of the combined drive, for one loop's kind."""
+    """Drive of each side, and the amplitude of the combined voltage drive, for one loop's kind."""
     if len(loop.sides) == 1:
-        return [1.0], 1.0, 1.0
+        return [1.0], 1.0
     if loop.common:
-        return [0.5, 0.5], 0.5, 1.0
-    return [0.5, -0.5], 1.0, 0.5
+        return [0.5, 0.5], 0.5
+    return [0.5, -0.5], 1.0
 
 
 def measure_lines(cells, loop, probes, files):
     """Two AC runs: voltage injection, then current injection, each writing the forward voltage and probe current."""
     path = [part.lower() for part in loop.path]
-    drives, _, _ = injections(loop)
+    drives, _ = injections(loop)
 
     def voltage(net):
         return f"v({node(cells, loop.path, net)})"
@@ -343,7 +343,7 @@ def loop_gain(forward_v, current_v, forward_i, current_i, volts):
 
 def read_loop(loop, voltage_file, current_file):
     """(frequency, loop gain) rows, and (frequency, amplifier gain) rows where the loop has an amplifier."""
-    _, volts, _ = injections(loop)
+    _, volts = injections(loop)
     by_voltage = read_vectors(voltage_file, 3 if loop.amplifier else 2)
     by_current = read_vectors(current_file, 2)
     if [row[0] for row in by_voltage] != [row[0] for row in by_current]:

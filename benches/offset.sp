@@ -10,6 +10,8 @@ XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
+* replica of the bias cell's RB (XRB, kept equal to it), to read the reference current
+* from the voltage across RB
 XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
