@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid chain bench pytest signoff test clean
+.PHONY: all gmid chain bench pytest signoff test clean layout layout-png
 
 all: gmid
 
@@ -34,3 +34,18 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# stage 1 drawn: the kit's pcells through KLayout's Python, then the gdstk script.
+# LVS refuses the servo's estimated wire loads, which the drawn stage 1 replaces, so
+# its configuration reads the servo from a copy without them.
+KIT_PYTHON ?= $(PYTHON_EXE)
+CELLS ?= cells
+
+layout:
+	$(PYTHON) layout/stage1.py --cells $(CELLS) --pcells build/layout/devices.json
+	$(KIT_PYTHON) layout/pcells.py build/layout/devices.json build/layout/devices.gds
+	$(PYTHON) layout/stage1.py --cells $(CELLS)
+	sed '/cparasitic/d' $(CELLS)/servo.spice > build/layout/servo.spice
+
+layout-png: layout
+	$(KIT_PYTHON) layout/picture.py build/gds/stage1.gds doc/stage1_layout.png

@@ -14,11 +14,4 @@ XRJN SERVON SUMP VSS rppd w=0.5u l=803.2u
 XAMP SUMP SUMN OUTP OUTN VCM IBA VDD VSS opamp_ln
 XSERVO OUTP OUTN SERVOP SERVON VCM IBS VDD VSS servo
 
-* wire loads
-XCW1 SUMP VSS cparasitic c=10f
-XCW2 SUMN VSS cparasitic c=10f
-XCW3 OUTP VSS cparasitic c=30f
-XCW4 OUTN VSS cparasitic c=30f
-XCW5 SERVOP VSS cparasitic c=10f
-XCW6 SERVON VSS cparasitic c=10f
 .ends stage1
