@@ -12,10 +12,10 @@ XLOAD outp outn adc_load
 
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the first operating point is
-* a 4 ms power-up transient with a 10 us supply ramp, and so is every later one
-optran 0 0 0 1u 4m 10u
-op
+* Newton from zero finds the chain's dead state, so the operating point is the end of a
+* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
+* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
+optran 0 0 0 4u 4m 10u
 ac dec 50 10 10meg
 let gain = db(v(outp) - v(outn))
 let gain_db = -1

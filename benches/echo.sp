@@ -12,9 +12,10 @@ XLOAD outp outn adc_load
 
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the operating point is a
-* 4 ms power-up transient with a 10 us supply ramp
-optran 0 0 0 1u 4m 10u
+* Newton from zero finds the chain's dead state, so the operating point is the end of a
+* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
+* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
+optran 0 0 0 4u 4m 10u
 * the servos settle within a few of their 100 us time constants, so only
 * the last five cycles of the 1 ms burst are measured
 tran 0.1u 1.1m 0 0.25u

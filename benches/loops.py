@@ -127,6 +127,18 @@ def with_break(body, loop):
     return body, probes
 
 
+def hierarchy_text(netlist_text):
+    """The levels above the listed cells, from their schematics, less every cell that the netlist
+    holds itself (a drawn block's extraction)."""
+    listed = read_subckts(netlist_text)
+    bodies = []
+    for name in HIERARCHY:
+        for cell, body in read_subckts((ROOT / name).read_text()).items():
+            if cell not in listed:
+                bodies.append("\n".join(body))
+    return "\n".join(bodies)
+
+
 def cell_of(cells, path):
     cell = TOP
     for instance in path:
@@ -238,17 +250,17 @@ def measure_lines(cells, loop, probes, files):
 def deck_text(loops, cells, header, netlist, files, nodesets=None):
     """The probed chain; without nodesets it finds the operating point, with them it measures every loop."""
     copies, top, probes = probed_cells(cells, loops)
-    hierarchy = "\n".join((ROOT / name).read_text() for name in HIERARCHY)
+    hierarchy = hierarchy_text(Path(netlist).read_text())
     if nodesets is None:
-        # Newton from zero finds the chain's dead state, so the operating point is a
-        # 4 ms power-up transient with a 10 us supply ramp, as in the other benches
-        control = ["optran 0 0 0 1u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
+        # the power-up operating point of the other benches
+        guesses = []
+        control = ["optran 0 0 0 4u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
     else:
-        # every ac run starts its Newton iterations from the power-up operating point
-        control = ["optran 1 0 0 1u 4m 10u"]
+        # Newton from the power-up state settles the last of the servos exactly
+        guesses = [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
+        control = []
         for loop in loops:
             control += measure_lines(cells, loop, probes[loop.name], files[loop.name])
-    guesses = [f".nodeset v({name})={value:.9g}" for name, value in (nodesets or {}).items()]
     return "\n".join([
         "loop gains of the chain",
         f".include {header}",
@@ -449,8 +461,8 @@ def main():
         raise LoopError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    cells = read_subckts(Path(netlist).read_text() + "\n" +
-                         "\n".join((ROOT / name).read_text() for name in HIERARCHY))
+    text = Path(netlist).read_text()
+    cells = read_subckts(text + "\n" + hierarchy_text(text))
     results = run(LOOPS, cells, header, netlist, folder)
     for loop in LOOPS:
         rows, gain = results[loop.name]

@@ -17,9 +17,10 @@ VRBREF rbtop 0 0.1
 
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the first operating point is
-* a 4 ms power-up transient with a 10 us supply ramp, and so is every later one.
-* Steps of 0.5 us: with 1 us the transient stopped short in one mismatch sample of 30
+* Newton from zero finds the chain's dead state, so the operating point is the end of a
+* 4 ms power-up transient with a 10 us supply ramp, which the servos need to settle to a
+* tenth of a millivolt. Steps of 0.5 us: with 4 us the transient stopped short in 3 of 30
+* mismatch samples at tt, with 1 us in one
 optran 0 0 0 0.5u 4m 10u
 let sign = 1
 while sign > -2

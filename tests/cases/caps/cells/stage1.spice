@@ -1,0 +1,5 @@
+.subckt stage1 INP INN OUTP OUTN VCM IBA IBS VDD VSS
+XRFP OUTP SUMN VSS rppd w=0.5u l=401.5u
+XAMP SUMP SUMN OUTP OUTN VCM IBA VDD VSS opamp
+XSERVO OUTP OUTN SERVOP SERVON VCM IBS VDD VSS servo
+.ends stage1
