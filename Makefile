@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid chain bench pytest signoff test clean
+.PHONY: all gmid chain bench pytest signoff test mismatch crossings clean
 
 all: gmid
 
@@ -31,6 +31,14 @@ signoff:
 	done
 
 test: pytest signoff
+
+# records outside CI: the offset bench over 30 samples at every corner, and the
+# crossings of the specification's ranges
+mismatch:
+	$(PYTHON) tools/mismatch.py --corners tt,ss_cold,ss_hot,ff_hot --samples 30 --out build/mismatch
+
+crossings:
+	$(PYTHON) tools/crossings.py --out build/crossings
 
 clean:
 	rm -rf build
