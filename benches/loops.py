@@ -179,6 +179,116 @@ def probed_cells(cells, loops):
     return copies, copy_name(TOP, ()), probes
 
 
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+WIRE_LOAD = "cparasitic"
+
+
+def devices(body):
+    """(name, nets, model) for each X line of a cell body."""
+    found = []
+    for line in body[1:-1]:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            last = instance_cell(words)
+            found.append((words[0], [word.lower() for word in words[1:last]], words[last].lower()))
+    return found
+
+
+def flat_depth(cells, path):
+    """How many instances of path the simulated netlist keeps; the cell there is held flat below it."""
+    for depth in range(len(path)):
+        body = cells[cell_of(cells, path[:depth])]
+        if not any(line.split()[0].lower() == path[depth].lower() for line in body[1:-1]):
+            return depth
+    return len(path)
+
+
+def flat_net(schematic, top, inner, net):
+    """Name of a net of the cell at inner (instances below the flat cell top) in top's flat netlist."""
+    inner = list(inner)
+    net = net.lower()
+    while inner:
+        cell = cell_of(schematic, [*top, *inner])
+        names = [port.lower() for port in ports(schematic[cell])]
+        if net not in names:
+            return "_".join([*inner, net]).lower()
+        parent = schematic[cell_of(schematic, [*top, *inner[:-1]])]
+        net = parent[find_instance(parent, inner[-1])].split()[1 + names.index(net)].lower()
+        inner.pop()
+    return net
+
+
+def leaf_terminals(schematic, top, inner, instance, pin):
+    """Every leaf device terminal that a schematic pin reaches: (inner path of the device, model, flat nets, terminal)."""
+    cell = cell_of(schematic, [*top, *inner])
+    words = schematic[cell][find_instance(schematic[cell], instance)].split()
+    model = words[instance_cell(words)].lower()
+    if model not in schematic:
+        path = (*inner, instance)
+        nets = [flat_net(schematic, top, inner, net) for net in words[1:instance_cell(words)]]
+        return [] if model == WIRE_LOAD else [(path, model, nets, pin)]
+    port = ports(schematic[model])[pin].lower()
+    found = []
+    for name, nets, _ in devices(schematic[model]):
+        for index, net in enumerate(nets):
+            if net == port:
+                found += leaf_terminals(schematic, top, (*inner, instance), name, index)
+    return found
+
+
+def matches(model, nets, flat_model, flat_nets, terminal):
+    """Whether a flat device is a finger or segment of a schematic device, judged by its nets."""
+    if model != flat_model:
+        return False
+    if model in MOS:
+        return (flat_nets[1] == nets[1] and flat_nets[3] == nets[3]
+                and sorted((flat_nets[0], flat_nets[2])) == sorted((nets[0], nets[2])))
+    # a resistor drawn as series segments: the segment that ends on the break net
+    return nets[terminal] in flat_nets[:2]
+
+
+def flat_terminal(model, flat_nets, terminal, net):
+    """Which terminal of a flat device is the schematic's terminal on net; an extraction may swap drain and source."""
+    if model in MOS and terminal in (0, 2):
+        return next((index for index in (0, 2) if flat_nets[index] == net), None)
+    if model in MOS:
+        return terminal if flat_nets[terminal] == net else None
+    return flat_nets.index(net)
+
+
+def flat_side(schematic, flat_body, top, inner, side):
+    """A side of a break on a flat cell: the net's flat name, and every flat terminal that the schematic pins reach."""
+    net = flat_net(schematic, top, inner, side.net)
+    pins = []
+    for instance, pin in side.pins:
+        terminals = leaf_terminals(schematic, top, inner, instance, pin)
+        if not terminals:
+            raise LoopError(f"{'/'.join(inner)} {instance} pin {pin} reaches no device")
+        for path, model, nets, terminal in terminals:
+            found = [(name, flat_terminal(model, flat_nets, terminal, net)) for name, flat_nets, flat_model in devices(flat_body)
+                     if net in flat_nets and matches(model, nets, flat_model, flat_nets, terminal)
+                     and flat_terminal(model, flat_nets, terminal, net) is not None]
+            if not found:
+                raise LoopError(f"no device of the flat netlist stands for {'/'.join(path)} on {net}")
+            pins += [pin for pin in found if pin not in pins]
+    return Side(net, tuple(pins), side.returns)
+
+
+def flattened(cells, schematic, loop):
+    """The loop as it breaks in the simulated netlist: unchanged, or moved into the flat cell that holds it."""
+    depth = flat_depth(cells, loop.path)
+    if depth == len(loop.path):
+        body = cells[cell_of(cells, loop.path)]
+        kept = {line.split()[0].lower() for line in body[1:-1]}
+        if all(instance.lower() in kept for side in loop.sides for instance, _ in side.pins):
+            return loop
+    top, inner = tuple(loop.path[:depth]), tuple(loop.path[depth:])
+    body = cells[cell_of(cells, top)]
+    sides = tuple(flat_side(schematic, body, top, inner, side) for side in loop.sides)
+    amplifier = tuple(flat_net(schematic, top, inner, net) for net in loop.amplifier)
+    return Loop(loop.name, top, sides, loop.servo, loop.common, amplifier, loop.amplifier_name)
+
+
 BENCH_NETS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "0")
 
 
@@ -463,8 +573,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist).read_text()
     cells = read_subckts(text + "\n" + hierarchy_text(text))
-    results = run(LOOPS, cells, header, netlist, folder)
-    for loop in LOOPS:
+    schematic = read_subckts("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    loops = [flattened(cells, schematic, loop) for loop in LOOPS]
+    results = run(loops, cells, header, netlist, folder)
+    for loop in loops:
         rows, gain = results[loop.name]
         try:
             margin = phase_margin(rows, loop.servo)

@@ -316,3 +316,56 @@ def test_broken_operating_point_fails(tmp_path, text, message):
         (tmp_path / "op.raw").write_text(text)
     with pytest.raises(loops.LoopError, match=message):
         loops.read_operating_point(tmp_path / "op.raw")
+
+
+FLAT = Path(__file__).resolve().parent / "cases" / "loops"
+
+
+def flat_cells(name):
+    schematic = loops.read_subckts((FLAT / "schematic.spice").read_text())
+    cells = dict(schematic)
+    cells.update(loops.read_subckts((FLAT / name).read_text()))
+    return cells, schematic
+
+
+def test_flat_break_reaches_every_finger_and_the_switch():
+    cells, schematic = flat_cells("stage1_flat.spice")
+    loop = loops.Loop("dm", ("XS1",), loops.differential("SUMP", "SUMN", "XAMP", 0, 1), amplifier=("OUTP", "OUTN"))
+    flat = loops.flattened(cells, schematic, loop)
+    assert flat.path == ("XS1",)
+    assert flat.sides[0].net == "sump" and flat.sides[1].net == "sumn"
+    assert sorted(flat.sides[0].pins) == [("X0", 1), ("X1", 1), ("X7", 0)]
+    assert sorted(flat.sides[1].pins) == [("X2", 1), ("X3", 1)]
+    assert flat.amplifier == ("outp", "outn")
+
+
+def test_flat_break_inside_a_flattened_instance():
+    cells, schematic = flat_cells("stage1_flat.spice")
+    loop = loops.Loop("cm", ("XS1", "XAMP"), (loops.Side("firstn", (("XM6", 1), ("XRZP", 0))),))
+    flat = loops.flattened(cells, schematic, loop)
+    assert flat.path == ("XS1",)
+    assert flat.sides[0].net == "xamp_firstn"
+    assert sorted(flat.sides[0].pins) == [("X4", 1), ("X5", 0)]
+
+
+def test_flat_break_follows_a_swapped_drain():
+    cells, schematic = flat_cells("stage1_flat.spice")
+    loop = loops.Loop("drain", ("XS1", "XAMP"), (loops.Side("firstn", (("XM1", 0),)),))
+    flat = loops.flattened(cells, schematic, loop)
+    assert sorted(flat.sides[0].pins) == [("X0", 0), ("X1", 2)]
+    body, _ = loops.with_break(cells["stage1"], flat)
+    line = next(line for line in body if line.startswith("X1 "))
+    assert line.split()[1:4] == ["xamp_tail", "sump", "xamp_firstn_fwd"]
+
+
+def test_flat_break_with_a_device_missing_fails():
+    cells, schematic = flat_cells("stage1_flat_short.spice")
+    loop = loops.Loop("cm", ("XS1", "XAMP"), (loops.Side("firstn", (("XM6", 1), ("XRZP", 0))),))
+    with pytest.raises(loops.LoopError, match="no device"):
+        loops.flattened(cells, schematic, loop)
+
+
+def test_schematic_loop_is_left_as_it_is():
+    schematic = loops.read_subckts((FLAT / "schematic.spice").read_text())
+    loop = loops.Loop("cm", ("XS1", "XAMP"), (loops.Side("firstn", (("XM6", 1), ("XRZP", 0))),))
+    assert loops.flattened(schematic, schematic, loop) is loop
