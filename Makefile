@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid chain bench pytest signoff test mismatch crossings clean
+.PHONY: all gmid chain bench pytest signoff test mismatch crossings overload clean
 
 all: gmid
 
@@ -39,6 +39,10 @@ mismatch:
 
 crossings:
 	$(PYTHON) tools/crossings.py --out build/crossings
+
+# overloads of 3 and 10 times the burst row's 100 mV at the corner with the least margin
+overload:
+	signoff sim signoff/tacit_servo.toml burst --corner ff_hot --at burst=0.3,1 --out build/overload -j 2
 
 clean:
 	rm -rf build

@@ -7,10 +7,11 @@ recovery of the chain after a 0.5 ms, 100 mV, 40 kHz burst at the source
 * With the default trtol of 7, ngspice stops with a time step too small at ss_cold where
 * the chain leaves its low state or comes out of overload; 1 takes shorter steps there.
 .option trtol=1
+.param burst=100m
 VDD vdd 0 {vdd}
 * the second sine starts 20 cycles later in antiphase, so the burst ends at a zero crossing
-VBURST a mid dc 0 sin(0 100m 40k 0.1m)
-VSTOP mid b dc 0 sin(0 -100m 40k 0.6m)
+VBURST a mid dc 0 sin(0 {burst} 40k 0.1m)
+VSTOP mid b dc 0 sin(0 {-burst} 40k 0.6m)
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
@@ -18,9 +19,9 @@ XLOAD outp outn adc_load
 .control
 set num_threads=1
 * Newton from zero finds the chain's dead state, so the operating point is the end of a
-* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
-* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
-optran 0 0 0 4u 4m 10u
+* 4 ms power-up transient with a 10 us supply ramp. With trtol=1, steps of 4 us stop the
+* power-up at its first point at ff_hot, so this bench keeps steps of 1 us.
+optran 0 0 0 1u 4m 10u
 tran 0.1u 1.6m 0 0.25u
 let vd = v(outp) - v(outn)
 let points = length(vd)
