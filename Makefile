@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid chain bench pytest signoff test clean layout layout-png
+.PHONY: all gmid chain bench pytest signoff test mismatch crossings overload clean layout layout-png
 
 all: gmid
 
@@ -24,13 +24,25 @@ bench:
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 test: pytest signoff
+
+# records outside CI: the offset bench over 30 samples at every corner, and the
+# crossings of the specification's ranges
+mismatch:
+	$(PYTHON) tools/mismatch.py --corners tt,ss_cold,ss_hot,ff_hot --samples 30 --out build/mismatch
+
+crossings:
+	$(PYTHON) tools/crossings.py --out build/crossings
+
+# overloads of 3 and 10 times the burst row's 100 mV at the corner with the least margin
+overload:
+	signoff sim signoff/tacit_servo.toml burst --corner ff_hot --at burst=0.3,1 --out build/overload -j 2
 
 clean:
 	rm -rf build

@@ -127,6 +127,18 @@ def with_break(body, loop):
     return body, probes
 
 
+def hierarchy_text(netlist_text):
+    """The levels above the listed cells, from their schematics, less every cell that the netlist
+    holds itself (a drawn block's extraction)."""
+    listed = read_subckts(netlist_text)
+    bodies = []
+    for name in HIERARCHY:
+        for cell, body in read_subckts((ROOT / name).read_text()).items():
+            if cell not in listed:
+                bodies.append("\n".join(body))
+    return "\n".join(bodies)
+
+
 def cell_of(cells, path):
     cell = TOP
     for instance in path:
@@ -165,6 +177,116 @@ def probed_cells(cells, loops):
                 body, probes[loop.name] = with_break(body, loop)
         copies[copy_name(cell, path)] = body
     return copies, copy_name(TOP, ()), probes
+
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+WIRE_LOAD = "cparasitic"
+
+
+def devices(body):
+    """(name, nets, model) for each X line of a cell body."""
+    found = []
+    for line in body[1:-1]:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            last = instance_cell(words)
+            found.append((words[0], [word.lower() for word in words[1:last]], words[last].lower()))
+    return found
+
+
+def flat_depth(cells, path):
+    """How many instances of path the simulated netlist keeps; the cell there is held flat below it."""
+    for depth in range(len(path)):
+        body = cells[cell_of(cells, path[:depth])]
+        if not any(line.split()[0].lower() == path[depth].lower() for line in body[1:-1]):
+            return depth
+    return len(path)
+
+
+def flat_net(schematic, top, inner, net):
+    """Name of a net of the cell at inner (instances below the flat cell top) in top's flat netlist."""
+    inner = list(inner)
+    net = net.lower()
+    while inner:
+        cell = cell_of(schematic, [*top, *inner])
+        names = [port.lower() for port in ports(schematic[cell])]
+        if net not in names:
+            return "_".join([*inner, net]).lower()
+        parent = schematic[cell_of(schematic, [*top, *inner[:-1]])]
+        net = parent[find_instance(parent, inner[-1])].split()[1 + names.index(net)].lower()
+        inner.pop()
+    return net
+
+
+def leaf_terminals(schematic, top, inner, instance, pin):
+    """Every leaf device terminal that a schematic pin reaches: (inner path of the device, model, flat nets, terminal)."""
+    cell = cell_of(schematic, [*top, *inner])
+    words = schematic[cell][find_instance(schematic[cell], instance)].split()
+    model = words[instance_cell(words)].lower()
+    if model not in schematic:
+        path = (*inner, instance)
+        nets = [flat_net(schematic, top, inner, net) for net in words[1:instance_cell(words)]]
+        return [] if model == WIRE_LOAD else [(path, model, nets, pin)]
+    port = ports(schematic[model])[pin].lower()
+    found = []
+    for name, nets, _ in devices(schematic[model]):
+        for index, net in enumerate(nets):
+            if net == port:
+                found += leaf_terminals(schematic, top, (*inner, instance), name, index)
+    return found
+
+
+def matches(model, nets, flat_model, flat_nets, terminal):
+    """Whether a flat device is a finger or segment of a schematic device, judged by its nets."""
+    if model != flat_model:
+        return False
+    if model in MOS:
+        return (flat_nets[1] == nets[1] and flat_nets[3] == nets[3]
+                and sorted((flat_nets[0], flat_nets[2])) == sorted((nets[0], nets[2])))
+    # a resistor drawn as series segments: the segment that ends on the break net
+    return nets[terminal] in flat_nets[:2]
+
+
+def flat_terminal(model, flat_nets, terminal, net):
+    """Which terminal of a flat device is the schematic's terminal on net; an extraction may swap drain and source."""
+    if model in MOS and terminal in (0, 2):
+        return next((index for index in (0, 2) if flat_nets[index] == net), None)
+    if model in MOS:
+        return terminal if flat_nets[terminal] == net else None
+    return flat_nets.index(net)
+
+
+def flat_side(schematic, flat_body, top, inner, side):
+    """A side of a break on a flat cell: the net's flat name, and every flat terminal that the schematic pins reach."""
+    net = flat_net(schematic, top, inner, side.net)
+    pins = []
+    for instance, pin in side.pins:
+        terminals = leaf_terminals(schematic, top, inner, instance, pin)
+        if not terminals:
+            raise LoopError(f"{'/'.join(inner)} {instance} pin {pin} reaches no device")
+        for path, model, nets, terminal in terminals:
+            found = [(name, flat_terminal(model, flat_nets, terminal, net)) for name, flat_nets, flat_model in devices(flat_body)
+                     if net in flat_nets and matches(model, nets, flat_model, flat_nets, terminal)
+                     and flat_terminal(model, flat_nets, terminal, net) is not None]
+            if not found:
+                raise LoopError(f"no device of the flat netlist stands for {'/'.join(path)} on {net}")
+            pins += [pin for pin in found if pin not in pins]
+    return Side(net, tuple(pins), side.returns)
+
+
+def flattened(cells, schematic, loop):
+    """The loop as it breaks in the simulated netlist: unchanged, or moved into the flat cell that holds it."""
+    depth = flat_depth(cells, loop.path)
+    if depth == len(loop.path):
+        body = cells[cell_of(cells, loop.path)]
+        kept = {line.split()[0].lower() for line in body[1:-1]}
+        if all(instance.lower() in kept for side in loop.sides for instance, _ in side.pins):
+            return loop
+    top, inner = tuple(loop.path[:depth]), tuple(loop.path[depth:])
+    body = cells[cell_of(cells, top)]
+    sides = tuple(flat_side(schematic, body, top, inner, side) for side in loop.sides)
+    amplifier = tuple(flat_net(schematic, top, inner, net) for net in loop.amplifier)
+    return Loop(loop.name, top, sides, loop.servo, loop.common, amplifier, loop.amplifier_name)
 
 
 BENCH_NETS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "0")
@@ -238,17 +360,17 @@ def measure_lines(cells, loop, probes, files):
 def deck_text(loops, cells, header, netlist, files, nodesets=None):
     """The probed chain; without nodesets it finds the operating point, with them it measures every loop."""
     copies, top, probes = probed_cells(cells, loops)
-    hierarchy = "\n".join((ROOT / name).read_text() for name in HIERARCHY)
+    hierarchy = hierarchy_text(Path(netlist).read_text())
     if nodesets is None:
-        # Newton from zero finds the chain's dead state, so the operating point is a
-        # 4 ms power-up transient with a 10 us supply ramp, as in the other benches
-        control = ["optran 0 0 0 1u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
+        # the power-up operating point of the other benches
+        guesses = []
+        control = ["optran 0 0 0 4u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
     else:
-        # every ac run starts its Newton iterations from the power-up operating point
-        control = ["optran 1 0 0 1u 4m 10u"]
+        # Newton from the power-up state settles the last of the servos exactly
+        guesses = [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
+        control = []
         for loop in loops:
             control += measure_lines(cells, loop, probes[loop.name], files[loop.name])
-    guesses = [f".nodeset v({name})={value:.9g}" for name, value in (nodesets or {}).items()]
     return "\n".join([
         "loop gains of the chain",
         f".include {header}",
@@ -449,10 +571,12 @@ def main():
         raise LoopError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    cells = read_subckts(Path(netlist).read_text() + "\n" +
-                         "\n".join((ROOT / name).read_text() for name in HIERARCHY))
-    results = run(LOOPS, cells, header, netlist, folder)
-    for loop in LOOPS:
+    text = Path(netlist).read_text()
+    cells = read_subckts(text + "\n" + hierarchy_text(text))
+    schematic = read_subckts("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    loops = [flattened(cells, schematic, loop) for loop in LOOPS]
+    results = run(loops, cells, header, netlist, folder)
+    for loop in loops:
         rows, gain = results[loop.name]
         try:
             margin = phase_margin(rows, loop.servo)
