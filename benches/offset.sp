@@ -23,6 +23,7 @@ set num_threads=1
 * mismatch samples at tt, with 1 us in one
 optran 0 0 0 0.5u 4m 10u
 let sign = 1
+let cm_worst = 0
 while sign > -2
   alter vs dc = sign * 10m
   op
@@ -37,6 +38,13 @@ while sign > -2
     let offset_mv = v(vdd) * 1000
   end
   echo "state at $&sign: iref $&iref cm $&cm1 $&cm2 $&cm3 alive $&alive"
+  let cms = vector(3)
+  let cms[0] = abs(cm1)
+  let cms[1] = abs(cm2)
+  let cms[2] = abs(cm3)
+  if vecmax(cms) > cm_worst
+    let cm_worst = vecmax(cms)
+  end
   if sign > 0
     echo "pos_mv = $&offset_mv"
   else
@@ -44,5 +52,8 @@ while sign > -2
   end
   let sign = sign - 2
 end
+* the stages' output common mode, worst of the three and of both signs
+let cm_mv = cm_worst * 1000
+echo "cm_mv = $&cm_mv"
 .endc
 .end

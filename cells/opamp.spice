@@ -13,12 +13,11 @@ XMP0 biasp biasp degen0 VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=8.6
 * pair: gm/ID 25, 0.14 uA/um at l 2u; 12u/3u for 1.1 uA, with area for flicker noise
 XM1 drainp INP tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 XM2 drainn INN tail VSS sg13_lv_nmos w=12u l=3u ng=4 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* fixed tail of 3 units, the cmfb sets the rest of the tail
-* The cmfb share is about 0.9 of 2.4 uA, so it can absorb the load-to-tail mismatch of
-* a 3 sigma sample. With a 16% share it ran out of range and left the output common
-* mode 50 to 60 mV low in 2 of 30 samples.
-XMT tail IB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMTC tail cmfb VSS VSS sg13_lv_nmos w=7u l=2u ng=7 as=2.38p ad=2.38p ps=15.4u pd=15.4u
+* tail: 2 fixed units, the fast cmfb path (2.5 times its mirror, 0.6 uA at balance) and the
+* trim path, which takes the rest (0.8 uA at tt) and can swing it over corners and mismatch
+XMT tail IB VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTC tail cmfb VSS VSS sg13_lv_nmos w=5u l=2u ng=5 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMTS tail trim VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascodes
 * gm/ID 22 at l 2u, 0.26 uA/um; the gate sits one long-diode VGS above the tail node, so the
@@ -57,8 +56,8 @@ XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
 XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
 XCSP OUTP sense cap_cmim w=11.5u l=11.5u
 XCSN OUTN sense cap_cmim w=11.5u l=11.5u
-* 90k of rppd under each side of the pair takes back part of the loop gain that the larger
-* cmfb share of the tail added, so the cm loop keeps 45 deg at ff_hot
+* fast path: 90k of rppd under each side of the pair and the 2.5 ratio of XMTC set its gain,
+* so the cm loop keeps 45 deg at ff_hot
 XMC1 cmsense sense cmdegp VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2 cmref VCM cmdegn VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRCP cmdegp cmtail VSS rppd w=0.5u l=177u b=0
@@ -69,14 +68,36 @@ XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMC6 cmfb cmfb VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCT cmtail IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* cmfb trim amplifier
+* The diode-loaded pair above sets the tail only as far as its reference side is unbalanced,
+* which left the output common mode 30 to 40 mV off at the corners. This current-mirror
+* OTA integrates the same error on XCT and sets the rest of the tail through XMTS, so the
+* common mode settles at this pair's offset. Its 60 nA branches, halved in the output
+* mirrors, and its long devices keep that offset to a few millivolts, and with 2 pF on XCT
+* the trim path hands the loop to the fast path near 100 kHz.
+XMA1 trimsense sense trimtail VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMA2 trimref VCM trimtail VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMAT trimtail IB VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA3 trimsense trimsense VDD VDD sg13_lv_pmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA4 trimref trimref VDD VDD sg13_lv_pmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5 trimmirror trimsense VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA6 trim trimref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA7 trimmirror trimmirror VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA8 trim trimmirror VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCT trim VSS cap_cmim w=36.5u l=36.5u
+
 * start-up
 * With every node at 0 V the outputs can rest low with the pair starved: the inputs follow
 * the outputs through Rf, and nothing else holds them. The cmfb pair then steers all of its
-* current to the reference side. When the sense side carries less than about an eighth of the
-* reference side, detect falls and both inputs are pulled up by 0.8 uA each; in operation
-* detect sits near VDD and the switches leak below 1 nA. The sink is a stack of four units of
-* the cmfb mirror, so its ratio holds at every corner where a single long device would not.
+* current to the reference side. The sink stack, four units of the cmfb mirror so that its
+* ratio holds at every corner, draws an eighth of the reference side from detect, and XMD1
+* returns the sense side's current. XMDD takes the shortfall and XMSP and XMSN copy it about
+* sixteen times into the inputs, up to the 0.8 uA of XMLP and XMLN, so the pull-up eases off
+* as the stage comes up. Without XMDD, detect swung rail to rail and a stage that could not
+* yet hold its operating state at low supply was released, fell back and was kicked again.
+* In operation detect sits at VDD and the switches leak below 1 nA.
 XMD1 detect cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD detect detect VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS1 detect cmfb stack1 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS2 stack1 cmfb stack2 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS3 stack2 cmfb stack3 VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -45,32 +45,48 @@ XCCP zerop OUTP cap_cmim w=23u l=23u
 XCCN zeron OUTN cap_cmim w=23u l=23u
 
 * cmfb
-* Output sensing on 1M rppd with 0.12 pF across each, so the sense node pole of the
+* Output sensing on 1M rppd with 0.49 pF across each, so the sense node pole of the
 * rppd capacitance does not eat the loop's phase. The reference side current is
 * mirrored into the tail, which keeps the cmfb out of the differential noise.
 * pair gm/ID 25 at l 2u, 0.14 uA/um; mirrors at l 1u keep their poles above 10 MHz
 XRSP OUTP sense VSS rppd w=0.5u l=1968u b=0
 XRSN OUTN sense VSS rppd w=0.5u l=1968u b=0
-XCSP OUTP sense cap_cmim w=9u l=9u
-XCSN OUTN sense cap_cmim w=9u l=9u
+XCSP OUTP sense cap_cmim w=18u l=18u
+XCSN OUTN sense cap_cmim w=18u l=18u
 XMC1 cmsense sense cmtail VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 cmref VCM cmtail VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC3 cmsense cmsense VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC4 cmref cmref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC6 cmfb cmfb VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCT cmtail IB VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reference side load with gain at low frequency
+* With plain diode loads, the cmfb share of the tail that a corner or a mismatch sample
+* needs is paid for by unbalancing the pair, which left the output common mode 35 mV off.
+* Seven of the eight reference fingers (XMC4M) mirror the sense diode through a 1M, 1 pF
+* low-pass, so below about 20 kHz the reference side is mostly a mirror output and the
+* standing error falls about eightfold. Above about 300 kHz the capacitor ties XMC4M's
+* gate to its drain and the whole side is a diode again, with half the old gain at the
+* loop's crossover to keep its phase. The R and C come from the phase margin at
+* ff_cold_high: a longer rppd loses more phase to its own capacitance than the later
+* zero gains. The sense diode has ten fingers to the mirror's seven, which centres the
+* output common mode on VCM over the corners.
+XMC3 cmsense cmsense VDD VDD sg13_lv_pmos w=10u l=1u ng=10 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMC4 cmref cmref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4M cmref cmhold VDD VDD sg13_lv_pmos w=7u l=1u ng=7 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XRH cmsense cmhold VSS rppd w=0.5u l=1968u b=0
+XCH cmhold cmref cap_cmim w=25.8u l=25.8u
+
+* four times the diode part, which carries an eighth of the side, so the tail share is as before
+XMC5 cmfb cmref VDD VDD sg13_lv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC6 cmfb cmfb VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up
 * With every node at 0 V the outputs can rest low with the pair starved: the inputs follow
 * the outputs through Rf, and nothing else holds them. The cmfb pair then steers all of its
 * current to the reference side. When the sense side carries less than about a quarter of the
-* reference side, detect falls and both inputs are pulled up by 4.5 uA each; in operation
-* detect sits near VDD and the switches leak below 1 nA. The sink is a stack of eight units of
-* the cmfb mirror, so its ratio holds at every corner where a single long device would not.
-* In the chain at ss_cold, 1.4 uA lifted the summing nodes only to 0.32 V through Rf and Rinj
-* to the low outputs, short of the pair's threshold, so the pull-up is three times that.
-XMD1 detect cmsense VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reference side, detect falls and both inputs are pulled up; in operation detect sits near
+* VDD and the switches leak below 1 nA. The sink is a stack of eight units of the cmfb
+* mirror, so its ratio holds at every corner where a single long device would not. XMD1
+* is half of the sense diode.
+XMD1 detect cmsense VDD VDD sg13_lv_pmos w=5u l=1u ng=5 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMDS1 detect cmfb stack1 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS2 stack1 cmfb stack2 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS3 stack2 cmfb stack3 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,17 +95,23 @@ XMDS5 stack4 cmfb stack5 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 XMDS6 stack5 cmfb stack6 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS7 stack6 cmfb stack7 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS8 stack7 cmfb VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLP limitp biasp degenlp VDD sg13_lv_pmos w=32u l=8u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
-XMLN limitn biasp degenln VDD sg13_lv_pmos w=32u l=8u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u
-XMSP INP detect limitp VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSN INN detect limitn VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pull-up of 200k from VDD
+* A fixed pull-up current lifted the summing nodes above VCM even below 0.75 V at ss_cold,
+* where the pair turned on but the stage could not hold itself once released, and the
+* detector relaxed at a few hundred kHz from 0.6 to 0.85 V. Against Rf and Rinj to the low
+* outputs this resistor only brings the summing nodes to about half the supply, the stage's
+* own input common mode, so the pull-up can start only a stage that then holds its state.
+* l 2u switches soften the edge that stopped the 4 us power-up steps at ss_cold.
+XRLP VDD limitp VSS rppd w=0.5u l=394u b=0
+XRLN VDD limitn VSS rppd w=0.5u l=394u b=0
+XMSP INP detect limitp VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN INN detect limitn VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * load degeneration, 50 mV each
 XR0 VDD degen0 VSS rppd w=0.5u l=179u b=0
 XRC VDD degenc VSS rppd w=0.5u l=179u b=0
 XR3A VDD degen3a VSS rppd w=0.5u l=21u b=0
 XR4A VDD degen4a VSS rppd w=0.5u l=21u b=0
-XRLP VDD degenlp VSS rppd w=0.5u l=22u b=0
-XRLN VDD degenln VSS rppd w=0.5u l=22u b=0
 
 .ends opamp_ln

@@ -74,6 +74,19 @@ XMPD CD CD VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.3
 XMPC1 FXP CP VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPC2 FXN CP VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* input common-mode clamp
+* A clipped stage output drives the active resistors hard one way and the follower in
+* servo_rs runs out of headroom near VDD, so the resistors pump charge into AP and AN and
+* nothing else returns their common mode. Each pmos conducts once its input rises about
+* 0.15 V above VCM. Its body at VDD and its 8u length hold the leak at rest to 0.03 nA
+* at ff_hot, which would otherwise divide the servo's DC loop gain.
+* KR sits one nmos VGS below VCM from a follower of its own: a gate on the cmfb tails
+* would follow OP and ON and feed the servo output back to its input in a burst.
+XMKR VDD VCM KR VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMKS KR NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK1 VSS KR AP VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK2 VSS KR AN VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * wire loads
 XCW1 XP VSS cparasitic c=5f
 XCW2 XN VSS cparasitic c=5f

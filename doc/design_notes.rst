@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while designing the first-cut chain, its cause
-and the fix. Figures are from the schematic, run with ``signoff sim`` on the
-bench and corner named.
+Each note records a failure met while designing the chain, its cause and the fix.
+Figures are from the schematic unless a note says extracted, run with ``signoff
+sim`` on the bench and corner named.
 
 Operating point of the chain
 ----------------------------
@@ -111,15 +111,81 @@ gates, is -2e5 at 0.1 Hz and rises in phase towards -90 deg: an open-loop pole
 in the right half plane near 2 Hz. The Nyquist plot makes one counter-clockwise
 encirclement of -1, so the closed loop is stable, and the loops bench counts
 such a loop's phase from -180 deg (59.2 deg at unity in the CI run of a3a0046).
-The cause of the pole has not been found and is on the pending list.
+
+The pole belongs to a local loop that only exists while the op-amp's input gates
+are broken. Servo 3 senses the stage output and drives it back, without the
+op-amp, through Rinj, the summing node and Rf: OP feeds SUMN through XRJP and
+SUMN reaches OUTP through XRFP, so this path has the sign of positive feedback.
+With the gates broken, OUTP is held only by the open-loop output resistance of
+the op-amp's second stage, which in stage 3 drives nothing but the 2 pF load, so
+the path's DC gain exceeds one and the return ratio gains a right-half-plane
+pole. Stages 1 and 2 drive the next stage's 100 kOhm input resistors, which
+keep that local gain below one. In closed loop the op-amp holds its output at a
+low impedance and the local loop has no gain.
+
+Three runs at ff_hot on the schematic, each with the loop broken as the loops
+bench breaks it, show the cause: as designed, the return ratio is 1.86e6 at
+-155 deg at 0.1 Hz with the pole, and 59.2 deg margin; with Rinj tied to VCM
+instead of the servo, it is 264 with no pole (65.8 deg); with stage 3 loaded by
+100 kOhm a side to a buffered VCM, it is 2360 with no pole (78.3 deg). The
+state the pole leads to is the op-amp giving up its output, for example with its
+input pair cut off. Every large-signal run ends in the operating state: the
+wake and wake_slow benches at every corner, the burst bench, and bursts of 0.3
+and 1 V at the source at ff_hot (``make overload``), whose figures are in the
+results of the README. A clipped output stage is in triode, which lowers its
+output resistance and the local loop's gain, so overload does not favour it.
+The pole is left as it is.
+
+Operating point at lower cost
+-----------------------------
+
+The 4 ms power-up transient at 1 us steps was most of the CI time. A power-up
+of 1 ms left the servos unsettled (offset bench 7.41 mV at ss_cold against
+0.888 mV). ``.nodeset`` of the known operating point converged at ss_cold to a
+state with stage 1's common mode 0.49 V above VCM, so it was dropped. The
+benches now take 4 us steps (``optran 0 0 0 4u 4m 10u``), with the same figures
+at the four corners as before. The offset bench keeps 0.5 us steps, because 3 of
+30 mismatch samples at tt stopped short with 4 us, and the burst bench keeps
+1 us, because its run stopped at ff_hot with 4 us. A chain whose bias supply is
+grounded reads dead in the offset and wake state checks (the planted fault
+``bias_supply_grounded``).
 
 Active resistor linearity at ss_cold
 ------------------------------------
 
-The split active resistor keeps its conductance within 16.4% of the
-small-signal value at 50 mV a side at tt, but 21.5% at ss_cold, where the
-replica gate is 154 mV above VSS. Moving the halves further into moderate
-inversion would take the replica gate below 150 mV. This is open.
+The split active resistor keeps its conductance within 17.6% of the
+small-signal value at 50 mV a side at tt, but loses 23.2% at ss_cold (servo
+block bench, schematic, the worse sign), against the plan's 20%. Each half's
+current grows with the exponential of its terminal voltage over UT, measured
+from the shared well T, so continuity at T gives I = IF tanh(V / 2 UT): 23% at
+27 C and 29% at -20 C in pure weak inversion. The halves sit near an inversion
+coefficient of 0.2, which helps a little. More inversion would mend it, but the
+replica gate is already 158 mV above VSS at ss_cold against the plan's 150 mV
+floor. Three attempts sensed the two ends A and B instead of T, since T rises by
+UT ln cosh(V / 2 UT) as V grows (servo block and burst benches, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Loss at ss_cold
+     - Burst recovery, tt / ff_hot
+     - Why it failed
+   * - XML1 split into two 1u/2u
+     - 23.5%
+     - not run
+     - no gain, and Rs fell 21%
+   * - two 0.3u/9u sensing devices, XML2 0.6u/9u, XML3 to XML5 4u/2u
+     - 15.6%
+     - 238 / 230 us
+     - the current limit rose 30%, so the servos move further in a clipped
+       burst and the three high-pass loops overshoot past 50 mV after it
+   * - two 0.3u/4u sensing devices
+     - 19.3%
+     - 201 us / not run
+     - the current limit rose 14%, with the same overshoot
+
+The row ``servo_resistor_linearity`` stays open on the pending list.
 
 Bias current over corners and the power row
 -------------------------------------------
@@ -145,3 +211,103 @@ The first THD bench took harmonics from ngspice's fft, which padded the 0.5 ms
 record to a power of two, so bin 20 was no longer 40 kHz and the bench read
 +6.8 dB. The bench now takes each harmonic from the mean of the output times a
 cosine and a sine over 20 whole cycles, and reads -57.5 dB at 1.0 Vpp at tt.
+
+CMFB margin of the drawn stage 1
+--------------------------------
+
+Extracted, stage 1's CMFB loop had 35.8 deg at tt against 54.2 deg on the
+schematic (loops bench at tt). Removing all wiring capacitance from the
+extracted netlist gave back 52.3 deg, removing that of the CMFB nodes alone
+46.2 deg and that of the coupling between signal nets alone 48.3 deg; the cmfb
+node (54 fF of wiring, which also reaches the eight gates of the start-up
+detector's sink) cost 6 deg and the tail node 4 deg. The sense capacitors across
+the 1 MOhm sense resistors are now 12 um squares (0.22 pF) instead of 9 um, which
+moves the sense network's zero down to 0.7 MHz and gives 49.9, 49.0, 52.2 and
+46.5 deg at tt, ss_cold, ss_hot and ff_hot extracted (loops bench). A 13 um
+square does not fit beside the degeneration trunks.
+
+Drawing stage 1
+---------------
+
+LVS refused the servo's estimated wire loads (cparasitic), which are ideal
+elements, so the analog configuration reads the servo from a copy without them
+that ``make layout`` writes. The gain bench first tied stage 2's input resistors
+to VCM, where they pulled the bias cell's 500 kOhm divider along with the stage
+outputs; they now return to a bench source at VDD/2, as stage 2's summing nodes
+would hold them. The bias cell feeds the bench through an ``.include`` and is not
+listed in the analog configuration, since a listed cell with no layout would hold
+the row to the schematic. DRC found Metal1 pads of 0.45 um at the
+drain vias (M1.d) and contacts in the guard rings' corners (Cnt.b). The planted
+layout fault is built from the configuration's own folder of schematics, so that
+its patch reaches the copy that is drawn.
+
+Output common mode of the op-amps
+---------------------------------
+
+The CMFB's pair has diode loads on both sides and its reference side's current
+is mirrored into the tail, so whatever share of the tail a corner or a mismatch
+sample needs is bought by unbalancing the pair by that current over its gm.
+That is a standing error: 30 to 40 mV at the extreme corners, and up to 87 mV in
+mismatch samples. In stages 2 and 3 the diode-loaded path now sets a smaller
+share (2 fixed tail units and the fast path), and a slow current-mirror OTA of
+60 nA branches integrates the same error on 2 pF and sets the rest through one
+more tail device; the common mode then settles at that OTA's own offset. The CMFB
+loop's DC gain rose from 700 to 2700 to 43k to 400k. Stages 2 and 3 then held
+within 2.6 mV at the four corners and seven crossings (wake bench) and within
+5.3 mV in 30 samples at ss_cold and at ff_hot (offset bench), with stage 3's CMFB
+margin 54.9 to 61.4 deg at the four corners and 45.7 deg at the ss_bcs_cold
+crossing (loops bench), all on the schematic. A 3 pF integrator gave 50.5 deg
+there, but the loops bench's power-up then stopped at ss_cold_high.
+
+Stage 1 keeps one diode finger on the reference side and gives the other seven
+the sense diode's gate through 1 MOhm of rppd and 1 pF of cap_cmim, so below
+about 20 kHz the reference load is mostly a mirror of the sense side and the
+error falls about eightfold, while above about 300 kHz it is a diode again. The
+low-pass costs phase near the loop's 1 MHz crossover, which the sense capacitors,
+now 0.49 pF instead of 0.12 pF, more than give back: 55.9, 58.3, 57.4 and
+53.3 deg at tt, ss_cold, ss_hot and ff_hot on the schematic (loops bench).
+Stage 1's common mode stayed within -14.0 to +10.9 mV over 30 samples at
+ss_cold and at ff_hot (offset bench, schematic).
+
+Start-up pull-ups at low supply
+-------------------------------
+
+The start-up detector of each op-amp swung rail to rail, so at low supply a
+stage that could not yet hold its operating state was released, fell back and
+was pulled up again, about 400 kHz at ss_cold between 0.6 and 0.85 V (hold
+bench). In stages 2 and 3 a diode-connected PMOS on the detector node makes the
+detector a mirror, so the pull-up is about 16 times the shortfall, at most
+0.8 uA, and eases off as the stage comes up; with the supply held in steps they
+toggle only in step with stage 1, and not at all at ff_hot. A copy of that op-amp
+placed in stage 1's position, with the floating transducer on its inputs, still
+toggled 83 times between 0.5 and 0.6 V at ff_hot; with half the mirror gain it
+did not start the chain at ss_cold.
+
+Stage 1's pull-up is now fed from 200 kOhm of rppd instead of a current source,
+so it lifts the summing nodes only part of the way, and its switches are 1u/2u
+(with 0.5 um the loops bench's power-up stopped at ss_cold). With the supply held
+in 50 mV steps at ss_cold no detector toggled (schematic). On a 10 ms ramp at
+ss_cold stage 1 still toggled 11 times between 0.840 and 0.845 V before it
+settled, and with 250 kOhm the same burst moved to 0.896 V, so it follows the
+release point. A detector with hysteresis from IB, the third attempt, toggled
+43 to 65 times per step from 0.6 to 0.7 V, because the pulled-up outputs gave
+the sense side enough current to clear its fixed release level. The start-up of
+stage 1 is not monotonic yet and stays on the pending list.
+
+Integrator inputs in a clipped burst
+------------------------------------
+
+A clipped stage output sits within 15 mV of VDD. There the follower that sets
+the active resistor's gates runs out of headroom (at ss_cold, with T at 1.046 V,
+XML1 keeps 4 mV across it), the gate of the two halves drops, and they conduct
+9.2 nA one way against 3.5 nA the other, which pumps the integrator inputs up.
+Each servo now has a clamp: two PMOS from AP and AN to VSS, with their gates one
+NMOS VGS below VCM from a follower of their own. A gate on the CMFB tail nodes
+followed OP and ON and fed the servo's output back to its input, so servo 3's
+output grew during the burst. At 2 um length the clamp cost 15% of the DC loop
+gain of servos 2 and 3 at ff_hot through its leak, so it is 8 um long with its
+body at VDD. The burst row moved from 239 to 106 us at tt, from 299 to 164 us at
+ss_cold, from 259 to 122 us at ss_hot, and from 185 to 211 us at ff_hot, where
+the chain now crosses zero within 75 us and overshoots to +72 mV (burst bench,
+schematic). Servo 3's integrator inputs reached 177 mV above VCM at ss_cold
+against 377 mV before.

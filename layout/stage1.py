@@ -82,7 +82,7 @@ Member = namedtuple("Member", "array letter")
 
 # rows, bottom to top; each MOS row routes into the channel of the same name above it
 ROWS = ["res", "n_input", "n_cascode", "n_servo", "n_replica", "p_output", "p_load_a", "p_load_b",
-        "p_limit_p", "p_limit_n", "p_replica", "caps"]
+        "p_bias", "p_replica", "caps"]
 
 # fingers (MOS) or segments (rppd) left to right: a letter is one finger or segment of the
 # device that names it below, d is a dummy, and in a MOS array a space breaks the diffusion
@@ -90,13 +90,16 @@ ARRAYS = {
     "pair": ("n_input", 1, "d ABBAABBAABBAABBA d"),
     "stack": ("n_cascode", 9, "ABCDEFGH"),
     "servo_pair": ("n_servo", 1, "d AB d"),
+    "clamp": ("p_output", 21, "d AB d"),
     "load_a": ("p_load_a", 1, "d A B A B A B A B A B A B A B A B A d"),
     "load_b": ("p_load_b", 1, "d B A B A B A B A B A B A B A B A B d"),
     "rs_halves_p": ("p_replica", 4, "AB"),
     "rs_halves_n": ("p_replica", 6, "AB"),
     "gain": ("res", 1, "d IH FGFGFGFGFGFGFGFG JKJKJKJKJKJKJKJKJKJKJKJKJKJK d"),
     "sense": ("res", 2, "d " + "PN" * 36 + " d"),
-    "local": ("res", 0, "d ZY OCOCOCOC AB LM d"),
+    "local": ("res", 0, "d ZY OCOCOCOC AB d"),
+    "hold": ("res", 3, "d " + "H" * 36 + " d"),
+    "pullup": ("res", 4, "d " + "LM" * 8 + " d"),
 }
 
 PLACE = {
@@ -116,7 +119,9 @@ PLACE = {
     "XAMP/XMB1": Slot("n_input", 4),
     "XAMP/XMCT": Slot("n_input", 5),
     "XAMP/XMCB": Slot("n_input", 6),
-    "XAMP/XMTC": Slot("n_input", 7),
+    # XMTC sits beside the pair to keep cmfb short: run across the row, its wiring cost
+    # the common-mode loop 6 degrees at tt
+    "XAMP/XMTC": Slot("n_input", 1.5),
 
     # cascodes, output sinks, cmfb and start-up nmos
     "XAMP/XM1C": Slot("n_cascode", 1),
@@ -140,16 +145,15 @@ PLACE = {
     "XAMP/XM7": Slot("p_output", 2),
     "XAMP/XMC3": Slot("p_output", 3),
     "XAMP/XMC4": Slot("p_output", 4),
+    "XAMP/XMC4M": Slot("p_output", 4.5),
     "XAMP/XMC5": Slot("p_output", 5),
     "XAMP/XMD1": Slot("p_output", 6),
     "XAMP/XMSP": Slot("p_output", 7),
     "XAMP/XMSN": Slot("p_output", 8),
     "XAMP/XM3A": Member(("load_a", "load_b"), "A"),
     "XAMP/XM4A": Member(("load_a", "load_b"), "B"),
-    "XAMP/XMLP": Slot("p_limit_p", 1),
-    "XAMP/XMP0": Slot("p_limit_p", 2),
-    "XAMP/XMLN": Slot("p_limit_n", 1),
-    "XAMP/XMPC": Slot("p_limit_n", 2),
+    "XAMP/XMP0": Slot("p_bias", 1),
+    "XAMP/XMPC": Slot("p_bias", 2),
 
     # op-amp resistors and capacitors
     "XAMP/XRSP": Member("sense", "P"),
@@ -160,12 +164,14 @@ PLACE = {
     "XAMP/XRC": Member("local", "C"),
     "XAMP/XR3A": Member("local", "A"),
     "XAMP/XR4A": Member("local", "B"),
-    "XAMP/XRLP": Member("local", "L"),
-    "XAMP/XRLN": Member("local", "M"),
+    "XAMP/XRLP": Member("pullup", "L"),
+    "XAMP/XRLN": Member("pullup", "M"),
+    "XAMP/XRH": Member("hold", "H"),
     "XAMP/XCCP": Slot("res", 1),
     "XAMP/XCSP": Slot("res", 1.5),
     "XAMP/XCSN": Slot("res", 2.5),
     "XAMP/XCCN": Slot("res", 2),
+    "XAMP/XCH": Slot("caps", 0),   # left, above the cmref and cmhold pins
 
     # servo ota
     "XSERVO/XOTA/XMN1": Member("servo_pair", "A"),
@@ -197,6 +203,13 @@ PLACE = {
     "XSERVO/XOTA/XMPD": Slot("p_output", 18),
     "XSERVO/XOTA/XMPC1": Slot("p_output", 19),
     "XSERVO/XOTA/XMPC2": Slot("p_output", 20),
+
+    # input common-mode clamp: the follower beside the servo's replicas, the pmos pair
+    # in the output row's well at VDD
+    "XSERVO/XOTA/XMKR": Slot("n_replica", 7),
+    "XSERVO/XOTA/XMKS": Slot("n_replica", 8),
+    "XSERVO/XOTA/XMK1": Member("clamp", "A"),
+    "XSERVO/XOTA/XMK2": Member("clamp", "B"),
 
     # servo active resistors, the two halves of each in one well at their centre tap
     "XSERVO/XNET/XRP/XMRA": Member("rs_halves_p", "A"),
@@ -236,11 +249,12 @@ PLACE = {
 # string and must not overlap; res_low and res_high lie below and above the resistors
 TRACKS = {
     "res_low": [
-        "VDD INP OUTP", "XAMP/zerop", "XAMP/zeron", "XAMP/degen0", "XAMP/degenc", "INN OUTN", "SUMN XAMP/sense",
+        "XAMP/zerop", "VDD INP OUTP", "SUMN XAMP/sense", "INN OUTN", "XAMP/zeron", "XAMP/degen0", "XAMP/degenc",
         "SUMP", "SERVOP", "SERVON",
     ],
     "res_high": [
-        "XAMP/firstn", "XAMP/firstp", "XAMP/degen3a", "XAMP/degen4a", "XAMP/degenlp", "XAMP/degenln", "SUMN", "SUMP",
+        "XAMP/firstn", "XAMP/firstp", "XAMP/degen3a", "XAMP/degen4a", "XAMP/limitp", "XAMP/limitn", "SUMN", "SUMP",
+        "XAMP/cmsense", "VDD", "XAMP/cmhold",
     ],
     "n_input": [
         "XAMP/drainp XAMP/cmtail", "SUMP XAMP/cmfb", "XAMP/tail", "SUMN XAMP/biasp", "XAMP/drainn IBA",
@@ -248,8 +262,8 @@ TRACKS = {
     ],
     "n_cascode": [
         "XAMP/drainp OUTP SERVOP", "XAMP/firstn XAMP/cmtail XAMP/cmfb XSERVO/XOTA/FSP XSERVO/XOTA/KP",
-        "XAMP/cascode", "XAMP/drainn XAMP/cmsense VCM SERVON", "XAMP/firstp XAMP/sense XSERVO/XOTA/KN",
-        "XAMP/cmref XSERVO/XOTA/FXP", "XAMP/detect XSERVO/XOTA/FSN", "IBA", "OUTN XSERVO/XOTA/FXN", "IBS",
+        "XAMP/firstp XSERVO/XOTA/KN", "XAMP/cascode", "XAMP/drainn XAMP/cmsense VCM SERVON", "IBA",
+        "XAMP/cmref XSERVO/XOTA/FXP", "XAMP/detect XSERVO/XOTA/FSN", "OUTN XSERVO/XOTA/FXN", "XAMP/sense", "IBS",
     ],
     "n_servo": [
         "XSERVO/XOTA/XP SERVOP XSERVO/XOTA/CP XSERVO/XOTA/KP", "XSERVO/AP XSERVO/NB XSERVO/XOTA/CT2 XSERVO/XOTA/KN",
@@ -257,15 +271,16 @@ TRACKS = {
         "XSERVO/XOTA/XN XSERVO/XOTA/CD", "SERVON",
     ],
     "n_replica": [
-        "XSERVO/XNET/XRP/S1", "XSERVO/XNET/XRP/T XSERVO/NB", "XSERVO/XNET/XRP/D XSERVO/XNET/XRN/T",
-        "XSERVO/XNET/XRN/S1", "XSERVO/XNET/XRN/D XSERVO/XNET/XRP/S2 XSERVO/XNET/XRP/G",
+        "XSERVO/XNET/XRP/S1 VCM", "XSERVO/XNET/XRP/T XSERVO/NB", "XSERVO/XNET/XRP/D XSERVO/XNET/XRN/T",
+        "XSERVO/XNET/XRN/S1 XSERVO/XOTA/KR", "XSERVO/XNET/XRN/D XSERVO/XNET/XRP/S2 XSERVO/XNET/XRP/G",
         "XSERVO/XNET/XRP/Q XSERVO/XNET/XRN/S2 XSERVO/XNET/XRN/G", "XSERVO/XNET/XRN/Q XSERVO/XNET/XRN/HG",
-        "XSERVO/XNET/XRP/HG", "XSERVO/XNET/XRP/HS", "XSERVO/XNET/XRN/HS",
+        "XSERVO/XNET/XRP/HG", "XSERVO/XNET/XRP/HS", "XSERVO/XNET/XRN/HS", "VDD",
     ],
     "p_output": [
-        "OUTP XAMP/cmfb XSERVO/XOTA/CD", "XAMP/firstn XSERVO/XOTA/FXP", "OUTN XSERVO/XOTA/XN XSERVO/XOTA/CP",
-        "XAMP/firstp XSERVO/XOTA/FXN", "XAMP/cmsense XAMP/limitp", "XAMP/cmref XAMP/detect XSERVO/XOTA/XP",
-        "SUMP SERVOP", "XAMP/limitn", "SUMN SERVON",
+        "OUTP XAMP/cmfb XSERVO/XOTA/CD", "XAMP/firstn XSERVO/XOTA/FXP", "OUTN XSERVO/XOTA/XN",
+        "XAMP/firstp XSERVO/XOTA/FXN", "XAMP/cmsense XAMP/limitp XSERVO/XOTA/KR", "XAMP/cmref XSERVO/XOTA/CP",
+        "XAMP/detect", "XAMP/cmhold XAMP/limitn", "XSERVO/XOTA/XP", "SUMP SERVOP", "SUMN SERVON", "VSS",
+        "XSERVO/AP", "XSERVO/AN",
     ],
     "p_load_a": [
         "XAMP/degen3a", "XAMP/biasp", "XAMP/firstn", "XAMP/degen4a", "XAMP/firstp",
@@ -273,11 +288,8 @@ TRACKS = {
     "p_load_b": [
         "XAMP/degen4a", "XAMP/biasp", "XAMP/firstp", "XAMP/degen3a", "XAMP/firstn",
     ],
-    "p_limit_p": [
-        "XAMP/degenlp", "XAMP/limitp XAMP/degen0", "XAMP/biasp",
-    ],
-    "p_limit_n": [
-        "XAMP/degenln XAMP/cascode", "XAMP/limitn XAMP/degenc", "XAMP/biasp",
+    "p_bias": [
+        "XAMP/degen0", "XAMP/degenc", "XAMP/cascode", "XAMP/biasp",
     ],
     "p_replica": [
         "XSERVO/AP OUTN", "XSERVO/XNET/XRP/D XSERVO/XNET/XRP/S2 XSERVO/XNET/XRN/T",
@@ -287,7 +299,9 @@ TRACKS = {
 }
 
 # Metal4 trunks that join a net's tracks across channels, at x in um from the left edge
-# (negative: from the right edge); a capacitor's plates drop trunks of their own
+# (negative: from the right edge); a capacitor's plates drop trunks of their own.
+# cmsense and cmref keep 1.2 um or more from other trunks, because coupling between
+# them and into OUTP took several degrees off the common-mode loop.
 TRUNKS = {
     "VSS": [0.5],
     "VDD": [1.5],
@@ -302,8 +316,8 @@ TRUNKS = {
     "XSERVO/AP": [23.1],
     "XAMP/drainn": [24.3],
     "OUTP": [25.5],
-    "XAMP/cmsense": [26.1],
-    "XAMP/cmref": [26.7],
+    "XAMP/cmsense": [45.9],
+    "XAMP/cmref": [43.5],
     "XAMP/detect": [33.9],
     "SUMP": [35.1],
     "SUMN": [35.7],
@@ -314,15 +328,13 @@ TRUNKS = {
     "XSERVO/XNET/XRN/T": [56.7],
     "XSERVO/NB": [58.5],
     "XSERVO/AN": [62.1],
-    "XAMP/degenlp": [62.7],
-    "XAMP/degenln": [61.5],
     "XAMP/limitp": [63.3],
     "XAMP/limitn": [64.5],
     "SERVOP": [68.1],
     "XAMP/firstn": [77.1],
     "XAMP/firstp": [78.3],
     "XAMP/degen3a": [82.5],
-    "XAMP/degen4a": [83.7],
+    "XAMP/degen4a": [84.3],
     "XAMP/cmtail": [84.9],
     "XSERVO/XNET/XRN/G": [86.1],
     "VCM": [87.3],
@@ -336,20 +348,23 @@ TRUNKS = {
     "XSERVO/XOTA/FXN": [126.3],
     "IBS": [125.1],
     "XSERVO/XOTA/CP": [129.3],
-    "XAMP/degen0": [138.9],
-    "XAMP/degenc": [140.1],
-    "XAMP/cascode": [147.3],
+    "XAMP/degen0": [21.3],
+    "XAMP/degenc": [37.5],
+    "XAMP/cascode": [147.9],
     "IBA": [149.7],
     "XSERVO/XOTA/KP": [156.3],
+    "XSERVO/XOTA/KR": [152.1],
+    "XAMP/cmhold": [31.5],
 }
 
 # ports are labelled on their track in this channel, or on their trunk
 LABELS = {"INP": "res_low", "INN": "res_low", "OUTP": "res_low", "OUTN": "res_low", "VCM": "n_cascode",
           "IBA": "n_input", "IBS": "n_servo", "VDD": "trunk", "VSS": "trunk"}
 
-# resistors whose first node sits at the top of their first segment, so that both
-# ends of a one-segment resistor reach the same channel as its capacitor
-FROM_TOP = {"XAMP/XRZP", "XAMP/XRZN"}
+# resistors whose first node sits at the top of their first segment: a one-segment
+# resistor then reaches the channel of its capacitor, and one of an even number of
+# segments brings both ends up to res_high
+FROM_TOP = {"XAMP/XRZP", "XAMP/XRZN", "XAMP/XRH", "XAMP/XRLP", "XAMP/XRLN"}
 
 SUPPLIES = {"nmos": "VSS", "pmos": "VDD"}
 

@@ -40,10 +40,25 @@ def test_load_pair_shares_its_centroid_along_the_rows():
 def test_servo_pairs_are_symmetric():
     for first, second, array in [("XSERVO/XOTA/XMN1", "XSERVO/XOTA/XMN2", "servo_pair"),
                                  ("XSERVO/XNET/XRP/XMRA", "XSERVO/XNET/XRP/XMRB", "rs_halves_p"),
-                                 ("XSERVO/XNET/XRN/XMRA", "XSERVO/XNET/XRN/XMRB", "rs_halves_n")]:
+                                 ("XSERVO/XNET/XRN/XMRA", "XSERVO/XNET/XRN/XMRB", "rs_halves_n"),
+                                 ("XSERVO/XOTA/XMK1", "XSERVO/XOTA/XMK2", "clamp")]:
         assert stage1.PLACE[first].array == stage1.PLACE[second].array == array
         middle = (len(stage1.ARRAYS[array][2].replace(" ", "")) - 1) / 2
         assert stage1.centroid(array, letter(first)) + stage1.centroid(array, letter(second)) == pytest.approx(2 * middle)
+
+
+def test_clamp_pair_has_dummies_in_a_well_at_vdd():
+    devices = stage1.schematic(ROOT / "cells")
+    assert stage1.dummies_at_ends("clamp")
+    row = stage1.ARRAYS["clamp"][0]
+    bodies = {island[4] for item in stage1.row_items(row, devices) for island in stage1.islands_of(item, devices)}
+    assert bodies == {"VDD"}
+
+
+def test_resistor_arrays_have_dummies_at_both_ends():
+    for array, (row, _, _) in stage1.ARRAYS.items():
+        if row == "res":
+            assert stage1.dummies_at_ends(array), array
 
 
 def test_resistor_pairs_alternate_in_one_array():
