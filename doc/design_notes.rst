@@ -220,11 +220,22 @@ schematic (loops bench at tt). Removing all wiring capacitance from the
 extracted netlist gave back 52.3 deg, removing that of the CMFB nodes alone
 46.2 deg and that of the coupling between signal nets alone 48.3 deg; the cmfb
 node (54 fF of wiring, which also reaches the eight gates of the start-up
-detector's sink) cost 6 deg and the tail node 4 deg. The sense capacitors across
-the 1 MOhm sense resistors are now 12 um squares (0.22 pF) instead of 9 um, which
-moves the sense network's zero down to 0.7 MHz and gives 49.9, 49.0, 52.2 and
-46.5 deg at tt, ss_cold, ss_hot and ff_hot extracted (loops bench). A 13 um
-square does not fit beside the degeneration trunks.
+detector's sink) cost 6 deg and the tail node 4 deg. Larger sense capacitors
+across the 1 MOhm sense resistors move the sense network's zero down; 12 um
+squares gave 49.9 to 52.2 deg at tt, ss_cold and ss_hot and 46.5 deg at ff_hot.
+
+With the CMFB repair (0.49 pF sense capacitors and the mirror's low-pass) the
+first drawing gave 43.6 deg at tt against 55.9 deg on the schematic. Removing the
+wiring capacitance of one group of nets at a time showed the cmfb net worth
+6.1 deg (an 87 um track between the tail and cmtail tracks), the cmref, cmsense
+and cmhold trunks 4.2 deg (at 0.6 um pitch beside OUTP, firstp and detect), the
+outputs and sense node 2.3 deg, and the first-stage outputs 0.9 deg. XMTC now
+sits beside the input pair, which cuts the cmfb net to about 26 fF, the cmref and
+cmsense trunks stand at least 1.2 um from any other, the channels put the
+common-mode nets between bias nets with both output sides loaded alike, and a VDD
+track separates cmsense from cmhold. The loop then has 50.5, 52.6, 50.7 and
+48.0 deg at tt, ss_cold, ss_hot and ff_hot extracted (loops bench), still about
+5 deg under the schematic.
 
 Drawing stage 1
 ---------------

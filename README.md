@@ -2,7 +2,7 @@
 
 tacit-servo is the fully differential receive channel for the piezo transducer of
 an air-coupled ultrasonic ranging chip, on IHP SG13G2 with sg13_lv devices only.
-It gives 60 dB of gain from 20 to 80 kHz on about 59 uW at 1.2 V, from 1.08 to
+It gives 60 dB of gain from 20 to 80 kHz on about 60 uW at 1.2 V, from 1.08 to
 1.32 V and -20 to 85 C. The transducer is coupled at DC, so no coupling
 capacitor is needed on or off the die.
 
@@ -26,16 +26,53 @@ bias: weak-inversion beta multiplier with start-up, 0.5 uA into every block, VCM
 Stage 1 with servo 1 is drawn (layout/stage1.py) and every chain row simulates
 its extracted netlist, with the bias, stages 2 and 3 and their servos from their
 schematics. A row on a bench of the chain is therefore from the schematic and
-extracted layout together (tagged extracted below), and the servo block bench
-and the bias start-up are from the schematic alone. All figures come from one
-run: RUN_LINE The figures are that run's
-`build/signoff/tacit_servo/spec/values.csv` and `build/signoff/stage1/report.json`,
-and for the project's own rows, the stretch rows and the loops bench's extra
-figures, its run logs. The transducer is modelled at resonance as 1 kOhm in two
+extracted layout together (the Netlist column), and the servo block bench and
+the bias start-up are from the schematic alone. The table's figures come from
+one run: `.ci/run` in a fresh clone of commit b42e0a9 with an empty HOME, read from
+its run logs while it ran. Its `signoff run signoff/stage1.toml` ended `SIGNOFF
+PASS`. Of `signoff run signoff/tacit_servo.toml`, the ac, echo, offset (with 28 of
+its 30 samples at tt), noise, wake, caps and startup benches had finished when this
+table was written; the loops, thd, burst, wake_slow, hold, wake_long and servo
+block benches and the planted faults were still running, so their rows have no
+figure here. The transducer is modelled at resonance as 1 kOhm in two
 500 Ohm halves with 1 nF across the inputs, driven from a floating source, and
 the output is loaded by 2 pF per side.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| stage1_gain | stage1_ac.gain_db (dB) | 19.5 to 20.5 | extracted stage 1 | 19.69 | 19.72 | 19.69 | 19.63 |
+| gain | ac.gain_db (dB) | 58.5 to 61.5 | extracted stage 1 in the chain | 59.93 | 59.97 | 59.88 | 59.78 |
+| bandwidth | ac.f_high_khz (kHz) | at least 120 | extracted stage 1 in the chain | 160.2 | 152.9 | 152.3 | 165.9 |
+| highpass | ac.f_low_khz (kHz) | at most 5 | extracted stage 1 in the chain | 2.72 | 2.33 | 2.15 | 3.35 |
+| echo_tt | echo.gain_db (dB) | 58.5 to 61.5, tt | extracted stage 1 in the chain | 59.91 |  |  |  |
+| echo | echo.gain_db (dB) | 58.5 to 61.5 | extracted stage 1 in the chain | 59.91 | 59.95 | 59.86 | 59.77 |
+| offset_pos | offset.pos_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.567 | 0.862 | 0.700 | 0.425 |
+| offset_neg | offset.neg_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.567 | 0.862 | 0.700 | 0.425 |
+| common_mode | offset.cm_mv (mV) | at most 15 (own row) | extracted stage 1 in the chain | 1.96 | 3.19 | 2.58 | 3.40 |
+| offset_pos_mismatch | offset.pos_mv (mV), worst of the 28 samples finished | at most 25, 30 samples at tt | extracted stage 1 in the chain | 12.5 |  |  |  |
+| offset_neg_mismatch | offset.neg_mv (mV), worst of the 28 samples finished | at most 25, 30 samples at tt | extracted stage 1 in the chain | 11.5 |  |  |  |
+| common_mode_mismatch | offset.cm_mv (mV), worst of the 28 samples finished | at most 15, 30 samples at tt (own row) | extracted stage 1 in the chain | 7.23 |  |  |  |
+| noise | noise.vn_nv (nV/rtHz) | at most 60 | extracted stage 1 in the chain | 40.1 | 38.7 | 47.0 | 42.0 |
+| supply_current | wake.idd_ua (uA) | at most 70, tt | extracted stage 1 in the chain | 50.2 |  |  |  |
+| power | wake.power_uw (uW) | at most 100 | extracted stage 1 in the chain | 60.3 | 37.9 | 55.8 | 96.6 |
+| wake | wake.settle_ms (ms) | at most 2 | extracted stage 1 in the chain | 0.642 | 0.796 | 0.761 | 0.487 |
+| servo_cap | caps.servo_pf (pF) | at most 30 | extracted stage 1 in the chain | 26.0 | 28.6 | 28.6 | 23.4 |
+| bias_current | startup.iref_ua (uA) | at least 0.2 | schematic (bias) | 0.956 | 0.698 | 1.03 | 1.36 |
+| bias_start_fast | startup.fast_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
+| bias_start_slow | startup.slow_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
+
+signoff's status column reads "on the schematic" for the chain's rows, because
+the chain also holds the schematic blocks (bias, stages 2 and 3, their servos);
+each run's last line names them. The wake bench's state line put every stage's
+output common mode within 3.4 mV of VCM at the four corners in the same run.
+The loop margins of the extracted stage 1 from its own loops runs at commit
+b42e0a9 (`signoff sim signoff/tacit_servo.toml loops --corner C`) are 50.5, 52.6,
+50.7 and 48.0 deg for its CMFB loop and 78.0, 79.8, 80.1 and 76.3 deg for its
+differential loop at tt, ss_cold, ss_hot and ff_hot. The servo block bench read
+a conductance loss of 23.2% at ss_cold (`signoff sim signoff/tacit_servo.toml
+servo_block --corner ss_cold`), against the 20% of the project's row, and the
+hold bench read no detector toggle at ss_cold (`signoff sim
+signoff/tacit_servo.toml hold --corner ss_cold`).
 
 The model rows (model_highpass, model_ping_train) have no figure because the
 Verilog-A model is not built yet. The plan's own targets (servo DC loop gain and
@@ -47,7 +84,7 @@ listed with their reasons in `signoff/pending`.
 
 ![stage 1 with servo 1](doc/stage1_layout.png)
 
-Stage 1 with servo 1 measures LAYOUT_SIZE, with LAYOUT_WIRING of extracted wiring
+Stage 1 with servo 1 measures 222.4 by 264.9 um (58,956 um2), with 3,544 fF of extracted wiring
 capacitance (`signoff run signoff/stage1.toml` in the run above). The input pair
 and the load pair of opamp_ln are common-centroid arrays with dummies at the
 ends, each P/N pair of Rin, Rf, Rinj and the CMFB sense resistors is one array of
@@ -57,7 +94,26 @@ build/gds/stage1.gds and `make layout-png` redraws the picture.
 
 ## Records outside CI
 
-RECORDS
+The crossings of the specification's ranges were run with `make crossings`
+(signoff/crossings/crossings.toml, extracted stage 1, at commit b42e0a9) at five
+of its seven crossings; ss_bcs_cold and ff_wcs_hot were not run in that record.
+Every block met every row there:
+
+| Crossing | stage1_gain (dB) | ac gain (dB) | f_high (kHz) | f_low (kHz) | least loop margin (deg) | wake (ms) | power (uW) | worst stage CM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, -20 C, bcs | 19.68 | 59.93 | 166.7 | 3.59 | 49.6 (stage1_cm) | 0.50 | 67.0 | 1.5 |
+| ff, 1.08 V, 85 C, bcs | 19.62 | 59.77 | 164.9 | 3.32 | 46.4 (stage1_cm) | 0.49 | 75.0 | 3.1 |
+| ss, 1.32 V, -20 C, wcs | 19.73 | 60.00 | 155.5 | 2.37 | 54.5 (stage1_cm) | 0.76 | 50.2 | 2.5 |
+| tt, bcs | 19.67 | 59.90 | 165.2 | 3.33 | 47.6 (stage1_cm) | 0.52 | 68.3 | 2.0 |
+| tt, wcs | 19.71 | 59.94 | 154.8 | 2.25 | 53.1 (stage1_cm) | 0.78 | 53.9 | 1.9 |
+
+The bias started in 0 us on both ramps at each of them. The mismatch run of the
+offset bench at ss_cold, ss_hot and ff_hot (`make mismatch`) and the overloads of
+0.3 and 1 V at ff_hot (`make overload`) have not been run on this design; the
+offset bench's 30 samples at tt are in CI (rows offset_pos_mismatch,
+offset_neg_mismatch and common_mode_mismatch above). On the schematic, before
+stage 1 was redrawn, stages 2 and 3 held their common mode within 5.3 mV over 30
+samples at ss_cold and at ff_hot, and stage 1 within 14.0 mV (offset bench).
 
 ## Use
 
