@@ -150,6 +150,12 @@ at the four corners as before. The offset bench keeps 0.5 us steps, because 3 of
 grounded reads dead in the offset and wake state checks (the planted fault
 ``bias_supply_grounded``).
 
+With the CMFB trim and low-pass networks of the common-mode repair, one sample
+of the offset bench takes about 10 min of one core instead of about 2, so the
+offset bench's 34 runs alone take about 40 min on 8 cores and CI no longer meets
+its 30 min aim (fresh-clone run of b42e0a9). The cause in the power-up transient
+is not found yet.
+
 Active resistor linearity at ss_cold
 ------------------------------------
 

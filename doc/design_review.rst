@@ -122,8 +122,9 @@ no limit was eased.
        to about 0.4 of the supply, and the switches are 1u/2u. Open: stage 1
        still toggles for about five cycles near 0.84 V on a 10 ms ramp at
        ss_cold.
-     - the project's rows ``startup_held_supply`` (hold bench) and
-       ``wake_long_ramp`` (10 ms ramp)
+     - the project's rows ``startup_held_supply`` (hold bench, no toggle at
+       ss_cold) and ``wake_long_ramp`` (10 ms ramp); the ramp's toggles are
+       on the pending list as ``startup_monotonic``
    * - 9
      - Stage 3's differential return ratio has a right-half-plane pole near
        2 Hz at ff_hot whose cause was not known.
@@ -183,7 +184,8 @@ no limit was eased.
      - Open. The proportional detector of stages 2 and 3 cut stage 1's
        toggles from 455 to 43 in a trial, but with less gain it did not start
        the stage.
-     - ``startup_held_supply`` and ``wake_long_ramp``; on the pending list
+     - ``startup_held_supply`` and ``wake_long_ramp``; ``startup_monotonic``
+       on the pending list
    * - 15
      - Review of the repairs: stage 1's CMFB low-pass costs 14 to 19 deg of
        phase near 1 MHz against the plain diode load, so the CMFB loop lands

@@ -65,10 +65,11 @@ signoff's status column reads "on the schematic" for the chain's rows, because
 the chain also holds the schematic blocks (bias, stages 2 and 3, their servos);
 each run's last line names them. The wake bench's state line put every stage's
 output common mode within 3.4 mV of VCM at the four corners in the same run.
-The loop margins of the extracted stage 1 from its own loops runs at commit
-b42e0a9 (`signoff sim signoff/tacit_servo.toml loops --corner C`) are 50.5, 52.6,
-50.7 and 48.0 deg for its CMFB loop and 78.0, 79.8, 80.1 and 76.3 deg for its
-differential loop at tt, ss_cold, ss_hot and ff_hot. The servo block bench read
+The loops bench finished in the same run shortly after the table was written:
+every loop row (pm_stage1 to pm_integrator3_cm) was met at the four corners, and
+the least margin of each corner was stage 1's CMFB loop on the extracted stage 1,
+50.6, 52.5, 50.7 and 48.1 deg at tt, ss_cold, ss_hot and ff_hot (stages 2 and 3's
+CMFB loops 75.0 to 83.7 and 54.9 to 61.4 deg). The servo block bench read
 a conductance loss of 23.2% at ss_cold (`signoff sim signoff/tacit_servo.toml
 servo_block --corner ss_cold`), against the 20% of the project's row, and the
 hold bench read no detector toggle at ss_cold (`signoff sim
