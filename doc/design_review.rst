@@ -122,8 +122,8 @@ no limit was eased.
        to about 0.4 of the supply, and the switches are 1u/2u. Open: stage 1
        still toggles for about five cycles near 0.84 V on a 10 ms ramp at
        ss_cold.
-     - the project's rows ``startup_held_supply`` (hold bench, no toggle at
-       ss_cold) and ``wake_long_ramp`` (10 ms ramp); the ramp's toggles are
+     - the project's rows ``startup_held_supply`` (hold bench: no toggle at
+       ss_cold, 69 at tt at 0.75 V, open) and ``wake_long_ramp`` (10 ms ramp); the ramp's toggles are
        on the pending list as ``startup_monotonic``
    * - 9
      - Stage 3's differential return ratio has a right-half-plane pole near

@@ -72,8 +72,9 @@ the least margin of each corner was stage 1's CMFB loop on the extracted stage 1
 CMFB loops 75.0 to 83.7 and 54.9 to 61.4 deg). The servo block bench read
 a conductance loss of 23.2% at ss_cold (`signoff sim signoff/tacit_servo.toml
 servo_block --corner ss_cold`), against the 20% of the project's row, and the
-hold bench read no detector toggle at ss_cold (`signoff sim
-signoff/tacit_servo.toml hold --corner ss_cold`).
+hold bench read no detector toggle at ss_cold but 69 at tt, 23 in each stage at
+the 0.75 V step (`signoff sim signoff/tacit_servo.toml hold --corner C`), which
+is on the pending list.
 
 The model rows (model_highpass, model_ping_train) have no figure because the
 Verilog-A model is not built yet. The plan's own targets (servo DC loop gain and
