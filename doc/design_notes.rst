@@ -308,8 +308,10 @@ ss_cold stage 1 still toggled 11 times between 0.840 and 0.845 V before it
 settled, and with 250 kOhm the same burst moved to 0.896 V, so it follows the
 release point. A detector with hysteresis from IB, the third attempt, toggled
 43 to 65 times per step from 0.6 to 0.7 V, because the pulled-up outputs gave
-the sense side enough current to clear its fixed release level. The start-up of
-stage 1 is not monotonic yet and stays on the pending list.
+the sense side enough current to clear its fixed release level. With the redrawn stage 1 in the chain, the hold bench read
+no toggle at ss_cold but 69 at tt, 23 in each stage at the 0.75 V step (hold
+bench, extracted stage 1, at commit b42e0a9). The start-up of stage 1 is not
+monotonic yet and stays on the pending list.
 
 Integrator inputs in a clipped burst
 ------------------------------------
