@@ -8,21 +8,23 @@ recovery of the chain after a 0.5 ms, 100 mV, 40 kHz burst at the source
 * the chain leaves its low state or comes out of overload; 1 takes shorter steps there.
 .option trtol=1
 .param burst=100m
-VDD vdd 0 {vdd}
+* the chain powers up from zero supply and the burst starts at 2.1 ms, after the wake
+* bench's longest settle
+VDD vdd 0 pwl(0 0 10u {vdd})
 * the second sine starts 20 cycles later in antiphase, so the burst ends at a zero crossing
-VBURST a mid dc 0 sin(0 {burst} 40k 0.1m)
-VSTOP mid b dc 0 sin(0 {-burst} 40k 0.6m)
+VBURST a mid dc 0 sin(0 {burst} 40k 2.1m)
+VSTOP mid b dc 0 sin(0 {-burst} 40k 2.6m)
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
+
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the operating point is the end of a
-* 4 ms power-up transient with a 10 us supply ramp. With trtol=1, steps of 4 us stop the
-* power-up at its first point at ff_hot, so this bench keeps steps of 1 us.
-optran 0 0 0 1u 4m 10u
-tran 0.1u 1.6m 0 0.25u
+save outp outn
+tran 0.1u 3.6m 2m 0.25u
 let vd = v(outp) - v(outn)
 let points = length(vd)
 let dev = abs(vd - vd[points - 1])
@@ -33,7 +35,7 @@ while index > 0
   end
   let index = index - 1
 end
-let recover_us = (time[index] - 0.6m) * 1e6
+let recover_us = (time[index] - 2.6m) * 1e6
 if recover_us < 0
   let recover_us = 0
 end

@@ -4,26 +4,29 @@ echo of 0.3 mV peak at 40 kHz through the chain in transient
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
-VDD vdd 0 {vdd}
-VS a b dc 0 sin(0 0.3m 40k 100u)
+* The chain powers up from zero supply and the echo starts at 2.1 ms, after the wake
+* bench's longest settle.
+VDD vdd 0 pwl(0 0 10u {vdd})
+VS a b dc 0 sin(0 0.3m 40k 2.1m)
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
+
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the operating point is the end of a
-* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
-* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
-optran 0 0 0 4u 4m 10u
+save outp outn
+
 * the servos settle within a few of their 100 us time constants, so only
 * the last five cycles of the 1 ms burst are measured
-tran 0.1u 1.1m 0 0.25u
+tran 0.1u 3.1m 2.9m 0.25u
 let out = v(outp) - v(outn)
 let top = 0
 let bottom = 0
-meas tran top max out from=0.975m to=1.1m
-meas tran bottom min out from=0.975m to=1.1m
+meas tran top max out from=2.975m to=3.1m
+meas tran bottom min out from=2.975m to=3.1m
 let amplitude = (top - bottom) / 2
 let gain_db = 20 * log10(amplitude / 0.3m)
 echo "gain_db = $&gain_db"

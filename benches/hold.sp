@@ -4,8 +4,8 @@ supply held at steps through the low range, with 10 mV of source offset and the 
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
-* The staircase replaces the corner's supply: 0.5 V to 1.3 V in 50 mV steps, each held
-* for hold, then the last step for 2 ms more so that the servos settle.
+* The staircase: 0.5 V to 1.3 V in 50 mV steps, each held for hold, then the corner's
+* supply for 2 ms, where the servos settle and the chain's state is read.
 .param hold=200u
 * trtol=1 as in wake_slow: with the default of 7, ngspice stops with a time step too small
 * where a stage relaxation-oscillates
@@ -18,7 +18,7 @@ VDD vdd 0 pwl(0 0 10u 0.5 {10u+1*hold} 0.5 {10u+1*hold+1u} 0.55 {10u+2*hold} 0.5
 + {10u+10*hold+1u} 1.0 {10u+11*hold} 1.0 {10u+11*hold+1u} 1.05 {10u+12*hold} 1.05
 + {10u+12*hold+1u} 1.1 {10u+13*hold} 1.1 {10u+13*hold+1u} 1.15 {10u+14*hold} 1.15
 + {10u+14*hold+1u} 1.2 {10u+15*hold} 1.2 {10u+15*hold+1u} 1.25 {10u+16*hold} 1.25
-+ {10u+16*hold+1u} 1.3 {10u+17*hold} 1.3)
++ {10u+16*hold+1u} 1.3 {10u+17*hold} 1.3 {10u+17*hold+1u} {vdd})
 VS a b dc 10m
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
@@ -28,6 +28,9 @@ XLOAD outp outn adc_load
 * from the voltage across RB
 XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
+
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
 
 .control
 set num_threads=1
@@ -53,17 +56,20 @@ let toggles1 = 0
 let toggles2 = 0
 let toggles3 = 0
 let step = 0
-while step < steps
+* the last window is the whole of the 2 ms at the corner's supply
+while step < steps + 1
   let start = 10u + (step + 0.5) * hold
   let stop = 10u + (step + 1) * hold
-  if step = steps - 1
+  let level = 0.5 + 0.05 * step
+  if step = steps
+    let start = 10u + steps * hold
     let stop = tstop
+    let level = v(vdd)[points - 1]
   end
   let window = (t gt start) * (t le stop)
   let count1 = mean(edge1 * window) * length(window)
   let count2 = mean(edge2 * window) * length(window)
   let count3 = mean(edge3 * window) * length(window)
-  let level = 0.5 + 0.05 * step
   echo "step $&level V: toggles $&count1 $&count2 $&count3"
   let toggles1 = toggles1 + count1
   let toggles2 = toggles2 + count2

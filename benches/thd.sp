@@ -4,31 +4,30 @@ distortion of the chain at 1 Vpp differential output and 40 kHz
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
-VDD vdd 0 {vdd}
-VS a b dc 0 ac 1 sin(0 0.5m 40k 0)
+* The chain powers up from zero supply, then the tone starts at 2 ms, after the wake
+* bench's longest settle. 0.515 mV at the source is at least 1 Vpp at the output at every
+* corner (the gain at 40 kHz is 59.8 to 60.0 dB), and the bench prints what it reached.
+VDD vdd 0 pwl(0 0 10u {vdd})
+VS a b dc 0 sin(0 0.515m 40k 2m)
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
+
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the operating point is the end of a
-* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
-* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
-optran 0 0 0 4u 4m 10u
-ac lin 1 40k 40k
-let gain = mag(v(outp) - v(outn))
-let amplitude = 0.5 / gain
-alter @vs[sin] = [ 0 $&amplitude 40k 0 ]
+save outp outn
 
-* 20 settled cycles after 1 ms; each harmonic's amplitude is the mean of the
-* output times a cosine and a sine over the whole cycles
-tran 0.05u 1.5m 1m 0.05u
+* 20 cycles after 1 ms of the tone; each harmonic's amplitude is the mean of the output
+* times a cosine and a sine over the whole cycles
+tran 0.05u 3.5m 3m 0.25u
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 let points = length(vd)
 let vd = vd[0, points - 2]
-let phase = 2 * pi * 40k * (time[0, points - 2] - 1m)
+let phase = 2 * pi * 40k * (time[0, points - 2] - 3m)
 let fundamental = 2 * sqrt(mean(vd * cos(phase))^2 + mean(vd * sin(phase))^2)
 let power = 0
 let order = 2

@@ -15,6 +15,9 @@ XLOAD outp outn adc_load
 XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
+
 .control
 set num_threads=1
 tran 0.5u 4m 0 2u

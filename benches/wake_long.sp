@@ -18,6 +18,9 @@ XLOAD outp outn adc_load
 XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
+* KLU: the sparse solver's factor time is most of a step on the extracted netlist
+.option klu
+
 .control
 set num_threads=1
 save vdd outp outn vcm xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbias.nr vrbref#branch

@@ -151,10 +151,32 @@ grounded reads dead in the offset and wake state checks (the planted fault
 ``bias_supply_grounded``).
 
 With the CMFB trim and low-pass networks of the common-mode repair, one sample
-of the offset bench takes about 10 min of one core instead of about 2, so the
-offset bench's 34 runs alone take about 40 min on 8 cores and CI no longer meets
-its 30 min aim (fresh-clone run of b42e0a9). The cause in the power-up transient
-is not found yet.
+of the offset bench took about 15 min of one core with 0.5 us steps, and CI ran
+out of its two hours (fresh-clone run of b42e0a9). Two causes were found. The
+extracted stage 1 brings the netlist to 3,225 equations, and the sparse solver's
+factorisation was more than half of each Newton iteration: with KLU a 4 ms
+power-up with 4 us steps takes 18 s against 49 s, with the same node voltages.
+And ``optran`` starts from zero with ``uic``, and in its first steps a poly
+resistor's model returned no number in some runs (a singular matrix at the
+resistor's inner node, then NaN at every node): with 4 us steps 4 of 30
+mismatch samples at tt stopped there with KLU, sample 7 stopped with 4 and 8 us
+but ran with 3 and 5 us, and with KLU the loops and servo block benches hung
+at ss_cold for over 20 min. An ordinary transient from zero supply ran every one
+of these cases.
+
+So the benches whose figure is one operating point (offset) now power up in an
+ordinary 4 ms transient with KLU, then read their deck again with the end state
+as ``.nodeset`` and the supply held at its end value, and Newton converges in
+about five iterations (sample 7: 6.0746 mV, as the transient operating point
+gave). KLU takes no ``.nodeset`` or ``.ic``, so the second reading keeps the
+sparse solver. The benches whose figure is a transient (echo, thd, burst) power
+up in the same KLU transient as their signal, which starts at 2 ms, after the
+wake bench's longest settle of 0.8 ms. The ac, noise, loops, stage1_ac and
+servo block benches keep ``optran`` with the sparse solver, with which they ran
+at every corner and crossing. The distortion bench now drives 0.515 mV at the
+source, at least 1 Vpp at the output at every corner, instead of setting the
+amplitude from an ac run, and reads -57.6 dB at 1.019 Vpp at tt with 0.25 us
+steps.
 
 Active resistor linearity at ss_cold
 ------------------------------------
@@ -207,8 +229,8 @@ Power-up operating point in mismatch samples
 
 With 1 us steps the power-up transient stopped with a time step too small in
 one mismatch sample of 30 at tt (sample 25), and with 2 us steps in another
-(sample 19). The offset bench now takes 0.5 us steps, with which all 30 samples
-run (offset bench, tt, 30 samples).
+(sample 19). The offset bench then took 0.5 us steps, later replaced by the
+ordinary power-up transient of the note above, with which all 30 samples ran.
 
 Distortion bench
 ----------------

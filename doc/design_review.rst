@@ -140,9 +140,12 @@ no limit was eased.
      - Every bench found its operating point with a 4 ms power-up transient
        at 1 us steps, most of the CI's 21.5 min.
      - low
-     - 4 us steps, with the offset bench at 0.5 us and the burst bench at
-       1 us; no ``.nodeset``, which converged to a wrong state at ss_cold.
-       The startup, wake and wake_slow benches keep their full supply ramp.
+     - KLU for every transient. The offset bench powers up in an ordinary
+       4 ms transient and starts Newton from its end state through
+       ``.nodeset``; echo, thd and burst power up in the same transient as
+       their signal; ac, noise, loops, stage1_ac and the servo block keep
+       ``optran`` with 4 us steps. The startup, wake, wake_slow, wake_long
+       and hold benches keep their full supply ramp.
      - the planted fault ``bias_supply_grounded`` read dead by the offset
        and wake state checks; the CI time in the README
    * - 11

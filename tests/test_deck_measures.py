@@ -56,7 +56,7 @@ def test_last_time_outside_50_mv(tmp_path, bench, start, expected_ms):
     control = ["tran 1u 4m 0 1u", *lines, last.strip(), 'echo "figure = $&' + last.split()[1] + '"']
     figures = run(tmp_path, circuit, control)
     scale = {"wake.sp": 1.0, "wake_slow.sp": 1.0, "burst.sp": 1000.0}[bench]
-    offset = {"wake.sp": 0.0, "wake_slow.sp": -1.0, "burst.sp": -0.6}[bench]
+    offset = {"wake.sp": 0.0, "wake_slow.sp": -1.0, "burst.sp": -2.6}[bench]
     assert figures["figure"] == pytest.approx((expected_ms + offset) * scale, abs=0.005 * scale)
 
 
