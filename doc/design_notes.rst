@@ -352,3 +352,9 @@ ss_cold, from 259 to 122 us at ss_hot, and from 185 to 211 us at ff_hot, where
 the chain now crosses zero within 75 us and overshoots to +72 mV (burst bench,
 schematic). Servo 3's integrator inputs reached 177 mV above VCM at ss_cold
 against 377 mV before.
+
+With the extracted stage 1 in the chain, and the burst bench powering up in the
+same transient as its burst, the row reads 42.1, 131.9, 53.8 and 180.6 us at tt,
+ss_cold, ss_hot and ff_hot (``signoff sim signoff/tacit_servo.toml burst
+--corner tt,ss_cold,ss_hot,ff_hot`` at commit 8bf9425), so it is met at every
+corner.

@@ -63,3 +63,13 @@ def test_summary_names_the_netlist_and_the_misses(tmp_path):
     assert "| b | extracted | 3 of 5 |" in text
     assert "2 runs gave no figure" in text and "1 read dead" in text
     assert (tmp_path / "summary.csv").read_text().startswith("corner,samples,failed_runs")
+
+
+def test_drawn_cells_come_from_the_layout_keys(tmp_path):
+    config = tmp_path / "chain.toml"
+    config.write_text('[[cell]]\nname = "stage1"\nlayout = "build/gds/stage1.gds"\n\n[[cell]]\nname = "bias"\n')
+    assert mismatch.drawn_cells(config) == ["stage1"]
+    (tmp_path / "none.toml").write_text('[spice]\noptions = ""\n')
+    assert mismatch.drawn_cells(tmp_path / "none.toml") == []
+    with pytest.raises(OSError):
+        mismatch.drawn_cells(tmp_path / "missing.toml")

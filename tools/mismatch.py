@@ -6,6 +6,7 @@ import csv
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -136,6 +137,13 @@ def netlist_of(folder):
     return ", ".join(sorted(kinds)) or "unknown"
 
 
+def drawn_cells(config):
+    """Cells that the configuration simulates from their extracted layout."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/tacit_servo.toml")
@@ -149,6 +157,8 @@ def main(argv=None):
     names = [name for name in args.corners.split(",") if name]
     out.mkdir(parents=True, exist_ok=True)
     netlists = {}
+    # signoff names a chain with any schematic block "schematic"
+    drawn = drawn_cells(args.config)
     for name in names:
         folder = out / name
         if not args.summarise:
@@ -157,7 +167,7 @@ def main(argv=None):
             print(" ".join(command), flush=True)
             with open(out / f"{name}.log", "w") as log:
                 subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
-        netlists[name] = netlist_of(folder)
+        netlists[name] = netlist_of(folder) + "".join(f", {cell} extracted" for cell in drawn)
     corners = [read_corner(out / name, name, args.samples) for name in names]
     rows = summary_rows(corners)
     print(write_summary(rows, corners, out, args.samples, netlists))
