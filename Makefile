@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid chain bench pytest signoff test mismatch crossings overload clean layout layout-png
+.PHONY: all gmid model chain bench pytest signoff test mismatch crossings overload clean layout layout-png
 
 all: gmid
 
@@ -11,6 +11,13 @@ gmid: build/gmid/sg13_lv_nmos_tt.csv
 
 build/gmid/sg13_lv_nmos_tt.csv: tools/gmid.py signoff/tacit_servo.limits.toml
 	$(PYTHON) tools/gmid.py --limits signoff/tacit_servo.limits.toml --out build/gmid
+
+# the behavioural model, compiled for ngspice
+model: build/tacit_servo.osdi
+
+build/tacit_servo.osdi: models/tacit_servo.va
+	mkdir -p build
+	openvaf models/tacit_servo.va -o $@
 
 # the whole chain at one corner, every figure printed
 chain:
@@ -30,7 +37,7 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: model pytest signoff
 
 # records outside CI: the offset bench over 30 samples at every corner, and the
 # crossings of the specification's ranges

@@ -16,9 +16,6 @@ XLOAD outp outn adc_load
 XRBREF rbtop 0 0 rppd w=1u l=37u b=5
 VRBREF rbtop 0 0.1
 
-* KLU: the sparse solver's factor time is most of a step on the extracted netlist
-.option klu
-
 .control
 set num_threads=1
 
@@ -26,13 +23,13 @@ set num_threads=1
 * point (optran) stopped or hung in its first steps in some mismatch samples. So the chain
 * powers up for 4 ms in transient, which the servos need to settle to a tenth of a
 * millivolt, and the deck is read again (run.sp, as the simulation folder holds it) with
-* that end state as .nodeset and the supply held at its end value. KLU takes no .nodeset,
-* so the second reading keeps the sparse solver.
+* that end state as .nodeset and the supply held at its end value. The power-up keeps the
+* sparse solver: with KLU the dead chain of the bias fault crept on at 20 ns steps.
 save vdd
 tran 4u 4m 0 4u
 let supply = v(vdd)[length(v(vdd)) - 1]
 wrnodev powerup.ic
-shell sh -c "sed '/^.control/,/^.endc/d; /^.option klu/d' run.sp | grep -v -x '.end' > operating.sp"
+shell sh -c "sed '/^.control/,/^.endc/d' run.sp | grep -v -x '.end' > operating.sp"
 shell sh -c "sed -n 's/^.ic /.nodeset /p' powerup.ic >> operating.sp"
 shell sh -c "echo .end >> operating.sp"
 source operating.sp

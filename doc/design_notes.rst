@@ -165,11 +165,14 @@ at ss_cold for over 20 min. An ordinary transient from zero supply ran every one
 of these cases.
 
 So the benches whose figure is one operating point (offset) now power up in an
-ordinary 4 ms transient with KLU, then read their deck again with the end state
-as ``.nodeset`` and the supply held at its end value, and Newton converges in
-about five iterations (sample 7: 6.0746 mV, as the transient operating point
-gave). KLU takes no ``.nodeset`` or ``.ic``, so the second reading keeps the
-sparse solver. The benches whose figure is a transient (echo, thd, burst) power
+ordinary 4 ms transient, then read their deck again with the end state as
+``.nodeset`` and the supply held at its end value, and Newton converges in about
+five iterations (sample 7: 6.0746 mV, as the transient operating point gave).
+KLU takes no ``.nodeset`` or ``.ic``, so the second reading keeps the sparse
+solver. The power-up first ran with KLU too, but on the chain of the planted bias
+fault at tt it crept on at 20 ns steps and had reached 20 us after 5 min, while
+the sparse solver ran the same 4 ms in under a minute; the offset bench's
+power-up therefore keeps the sparse solver (88 s at tt). The benches whose figure is a transient (echo, thd, burst) power
 up in the same KLU transient as their signal, which starts at 2 ms, after the
 wake bench's longest settle of 0.8 ms. The ac, noise, loops, stage1_ac and
 servo block benches keep ``optran`` with the sparse solver, with which they ran
@@ -358,3 +361,17 @@ same transient as its burst, the row reads 42.1, 131.9, 53.8 and 180.6 us at tt,
 ss_cold, ss_hot and ff_hot (``signoff sim signoff/tacit_servo.toml burst
 --corner tt,ss_cold,ss_hot,ff_hot`` at commit 8bf9425), so it is met at every
 corner.
+
+Noise of the model at ff_hot
+----------------------------
+
+The model bench first took the flicker coefficient from the chain's noise at
+1 kHz. There the servos' high pass shapes the input-referred noise, so at ff_hot
+(corner 3.36 kHz) the density at 1 kHz was more than 40 times that at 40 kHz, the
+white density came out negative and OpenVAF refused the parameter. The first fit
+also let the flicker term add to the white at 40 kHz, so the model read 51.9
+against the transistors' 40.1 nV/rtHz at tt. The bench now solves white and
+flicker together through 10 kHz and 40 kHz, and puts all of it in flicker where
+the two points fall faster than 1/f. The model then gives the transistors' noise
+at 40 kHz at every corner (model bench, ``signoff sim signoff/tacit_servo.toml
+model --corner ff_hot``: 42.04 against 42.04 nV/rtHz).

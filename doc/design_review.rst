@@ -209,3 +209,35 @@ no limit was eased.
        164 us at ss_cold. A stronger clamp follower (2u/1u) would start at
        0.08 to 0.13 V at up to 0.28 nA of leak, and is not tried yet.
      - burst_recovery (stretch row)
+
+Planted faults
+--------------
+
+Each planted fault is a patch that a run applies to a copy of the project, and
+signoff must see the row it names fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - servo_reversed
+     - the servo of stages 2 and 3 drives its injection resistors with its
+       outputs swapped
+     - echo_tt
+   * - bias_supply_grounded
+     - the bias cell's supply pin lands on ground, so the chain is dead
+     - offset_pos and wake (the state checks)
+   * - stage_feedback_short
+     - the feedback resistors of stages 2 and 3 are drawn 1608.4 um long in
+       place of 2008.4 um
+     - model_ping_train, through the gains that the model takes from the
+       transistors
+   * - stage1_pair_gates_swapped (stage 1's configuration)
+     - the layout script takes each run of input-pair fingers' gate net from
+       the next run, so most fingers sit on the other side's summing node
+     - LVS
+
+The design has no logic, so it has no logic fault.

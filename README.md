@@ -97,9 +97,9 @@ build/gds/stage1.gds and `make layout-png` redraws the picture.
 ## Records outside CI
 
 The crossings of the specification's ranges were run with `make crossings`
-(signoff/crossings/crossings.toml, extracted stage 1, at commit b42e0a9) at five
-of its seven crossings; ss_bcs_cold and ff_wcs_hot were not run in that record.
-Every block met every row there:
+(signoff/crossings/crossings.toml, extracted stage 1 in the chain): five of them
+at commit b42e0a9 and ss_bcs_cold and ff_wcs_hot at commit 8bf9425, whose cells
+and layout are those of b42e0a9. Every block met every row at all seven:
 
 | Crossing | stage1_gain (dB) | ac gain (dB) | f_high (kHz) | f_low (kHz) | least loop margin (deg) | wake (ms) | power (uW) | worst stage CM (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -108,19 +108,36 @@ Every block met every row there:
 | ss, 1.32 V, -20 C, wcs | 19.73 | 60.00 | 155.5 | 2.37 | 54.5 (stage1_cm) | 0.76 | 50.2 | 2.5 |
 | tt, bcs | 19.67 | 59.90 | 165.2 | 3.33 | 47.6 (stage1_cm) | 0.52 | 68.3 | 2.0 |
 | tt, wcs | 19.71 | 59.94 | 154.8 | 2.25 | 53.1 (stage1_cm) | 0.78 | 53.9 | 1.9 |
+| ss, bcs, -20 C (1.08 V) | 19.68 | 59.93 | 164.1 | 3.41 | 45.7 (stage3_cm) | 0.55 | 48.0 | 2.9 |
+| ff, wcs, 85 C (1.32 V) | 19.68 | 59.84 | 156.1 | 2.26 | 53.5 (stage1_cm) | 0.74 | 76.3 | 3.0 |
 
-The bias started in 0 us on both ramps at each of them. The mismatch run of the
-offset bench at ss_cold, ss_hot and ff_hot (`make mismatch`) and the overloads of
-0.3 and 1 V at ff_hot (`make overload`) have not been run on this design; the
-offset bench's 30 samples at tt are in CI (rows offset_pos_mismatch,
-offset_neg_mismatch and common_mode_mismatch above). On the schematic, before
-stage 1 was redrawn, stages 2 and 3 held their common mode within 5.3 mV over 30
-samples at ss_cold and at ff_hot, and stage 1 within 14.0 mV (offset bench).
+The bias started in 0 us on both ramps at each of them. Stage 3's CMFB loop keeps
+only 0.7 deg over the row at ss_bcs_cold.
+
+The offset bench over 30 fixed-seed mismatch samples at ss_cold, ss_hot and
+ff_hot (`make mismatch`, at commit 8bf9425, extracted stage 1 in the chain; the
+summary from `tools/mismatch.py --summarise` at commit 769ff4c) met both rows in
+every sample, and every stage's output common mode stayed within 15 mV of VCM:
+
+| Corner | Samples | Worst pos_mv (sample) | Worst neg_mv (sample) | Worst stage CM mV (1, 2, 3) |
+|---|---|---|---|---|
+| ss_cold | 30 of 30 | 13.00 (12) | 11.57 (12) | 7.6 (23), 5.0 (11), 3.9 (3) |
+| ss_hot | 30 of 30 | 12.81 (12) | 11.56 (12) | 7.8 (10), 6.1 (11), 5.1 (3) |
+| ff_hot | 30 of 30 | 11.78 (12) | 10.97 (12) | 10.6 (10), 5.9 (11), 4.9 (3) |
+
+The tt run is in CI (rows offset_pos_mismatch, offset_neg_mismatch and
+common_mode_mismatch above).
+
+Bursts of 0.3 and 1 V at the source, three and ten times the burst row's, at
+ff_hot (`make overload` at commit 8bf9425, extracted stage 1 in the chain): the
+chain came back within 50 mV of its final output 351 and 661 us after the burst
+(burst row's measure). The bench prints no state line, so the record does not
+show whether that final output is the operating state.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help`), ngspice 45, Magic, Netgen, KLayout with its Python
+machines (`signoff help`), ngspice 45, OpenVAF, Magic, Netgen, KLayout with its Python
 module in `$PYTHON_EXE`, gdstk, and the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A
 run that ends `SIGNOFF OPEN` has failed only on items of the pending list.
@@ -143,9 +160,10 @@ CORNER=ff_hot` one bench.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: bias, opamp_ln, opamp, servo, stage1, stage, tacit_servo |
 | layout/ | the gdstk script that draws stage 1 with servo 1, the kit's PCells through KLayout, and the picture |
+| models/ | the Verilog-A behavioural model for OpenVAF (doc/model.rst) |
 | benches/ | ngspice decks, one a figure group, the loop-gain script `loops.py` and the capacitor sum `caps.py` |
 | tools/gmid.py | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept from the kit at every corner into build/gmid/ |
 | tools/mismatch.py, tools/crossings.py | the mismatch and crossings runs outside CI, with their summaries |
 | signoff/ | the locked limits, the configuration, and the pending list |
 | tests/ | unit tests of the scripts, and the planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the model's reference |
