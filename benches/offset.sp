@@ -25,9 +25,27 @@ set num_threads=1
 * millivolt, and the deck is read again (run.sp, as the simulation folder holds it) with
 * that end state as .nodeset and the supply held at its end value. The power-up keeps the
 * sparse solver: with KLU the dead chain of the bias fault crept on at 20 ns steps.
-save vdd
+save vdd vcm outp outn xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbias.nr vrbref#branch
 tran 4u 4m 0 4u
-let supply = v(vdd)[length(v(vdd)) - 1]
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
+
+* A chain that powers up dead or latched reads as the whole supply at once: on the dead
+* chain of the bias fault at ss_cold, Newton failed from that state and ngspice's fallbacks
+* had not finished after 30 min.
+let iref = -v(xdut.xbias.nr)[last] * i(vrbref)[last] / 0.1
+let cm1 = (v(xdut.out1p)[last] + v(xdut.out1n)[last]) / 2 - v(vcm)[last]
+let cm2 = (v(xdut.out2p)[last] + v(xdut.out2n)[last]) / 2 - v(vcm)[last]
+let cm3 = (v(outp)[last] + v(outn)[last]) / 2 - v(vcm)[last]
+let powered = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05)
+if powered = 0
+  echo "state after power-up: iref $&iref cm $&cm1 $&cm2 $&cm3 alive 0"
+  let dead_mv = supply * 1000
+  echo "pos_mv = $&dead_mv"
+  echo "neg_mv = $&dead_mv"
+  echo "cm_mv = $&dead_mv"
+  quit 0
+end
 wrnodev powerup.ic
 shell sh -c "sed '/^.control/,/^.endc/d' run.sp | grep -v -x '.end' > operating.sp"
 shell sh -c "sed -n 's/^.ic /.nodeset /p' powerup.ic >> operating.sp"

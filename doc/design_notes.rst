@@ -172,7 +172,14 @@ KLU takes no ``.nodeset`` or ``.ic``, so the second reading keeps the sparse
 solver. The power-up first ran with KLU too, but on the chain of the planted bias
 fault at tt it crept on at 20 ns steps and had reached 20 us after 5 min, while
 the sparse solver ran the same 4 ms in under a minute; the offset bench's
-power-up therefore keeps the sparse solver (88 s at tt). The benches whose figure is a transient (echo, thd, burst) power
+power-up therefore keeps the sparse solver (88 s at tt). On that chain at ss_cold
+Newton then failed from the power-up state, and ngspice's gmin stepping, source
+stepping and default transient operating point had not finished after 30 minutes
+(fresh-clone CI of ca3b13b), so the fault went uncaught there; a 4 ms or a 10 ns
+transient operating point in place of the default one had not finished after 5
+minutes either. The bench now reads the state check on the power-up's last point
+first, and a chain that powers up dead or latched reads as the whole supply with
+no Newton step at all. The benches whose figure is a transient (echo, thd, burst) power
 up in the same KLU transient as their signal, which starts at 2 ms, after the
 wake bench's longest settle of 0.8 ms. The ac, noise, loops, stage1_ac and
 servo block benches keep ``optran`` with the sparse solver, with which they ran

@@ -7,7 +7,8 @@ the specification added case 6. A review of the built chain, which read every
 cell and bench, ran the chain at six crossings of the specification's ranges and
 looked at its wake and burst waveforms, added cases 7 to 13. A fresh reviewer,
 given only the specification and the changed plan, read the repairs of cases 7,
-8 and 12 and added cases 14 to 16. Each fault below was
+8 and 12 and added cases 14 to 16. The planted faults that CI runs are listed
+after the table. Each fault below was
 fixed in the plan or the circuit, or is listed as open in the pending list, and
 no limit was eased.
 
@@ -140,14 +141,17 @@ no limit was eased.
      - Every bench found its operating point with a 4 ms power-up transient
        at 1 us steps, most of the CI's 21.5 min.
      - low
-     - KLU for every transient. The offset bench powers up in an ordinary
-       4 ms transient and starts Newton from its end state through
+     - KLU for the transient benches. The offset bench powers up in an
+       ordinary 4 ms transient on the sparse solver, reads a chain that powers
+       up dead as dead, and otherwise starts Newton from the end state through
        ``.nodeset``; echo, thd and burst power up in the same transient as
        their signal; ac, noise, loops, stage1_ac and the servo block keep
        ``optran`` with 4 us steps. The startup, wake, wake_slow, wake_long
        and hold benches keep their full supply ramp.
      - the planted fault ``bias_supply_grounded`` read dead by the offset
-       and wake state checks; the CI time in the README
+       and wake state checks; the CI time in the README. CI still takes
+       about an hour, mostly the wake_long and hold benches, whose start-up
+       detectors toggle through the low supply (case 14)
    * - 11
      - The caps bench summed nine named capacitors, so a capacitor added to a
        servo later would escape the 30 pF row.

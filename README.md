@@ -25,62 +25,88 @@ bias: weak-inversion beta multiplier with start-up, 0.5 uA into every block, VCM
 
 Stage 1 with servo 1 is drawn (layout/stage1.py) and every chain row simulates
 its extracted netlist, with the bias, stages 2 and 3 and their servos from their
-schematics. A row on a bench of the chain is therefore from the schematic and
-extracted layout together (the Netlist column), and the servo block bench and
-the bias start-up are from the schematic alone. The table's figures come from
-one run: `.ci/run` in a fresh clone of commit b42e0a9 with an empty HOME, read from
-its run logs while it ran. Its `signoff run signoff/stage1.toml` ended `SIGNOFF
-PASS`. Of `signoff run signoff/tacit_servo.toml`, the ac, echo, offset (with 28 of
-its 30 samples at tt), noise, wake, caps and startup benches had finished when this
-table was written; the loops, thd, burst, wake_slow, hold, wake_long and servo
-block benches and the planted faults were still running, so their rows have no
-figure here. The transducer is modelled at resonance as 1 kOhm in two
-500 Ohm halves with 1 nF across the inputs, driven from a floating source, and
-the output is loaded by 2 pF per side.
+schematics (the Netlist column). The servo block bench and the bias start-up are
+from the schematic alone, and the model rows from the Verilog-A model whose
+parameters the model bench fits to the transistor chain at the same corner. The
+table comes from one run: `.ci/run` in a fresh clone of commit ca3b13b with an
+empty HOME on 8 cores. It was made by `tools/results_table.py` from that run's
+build/signoff/stage1/spec/values.csv and build/signoff/tacit_servo/spec/values.csv,
+and gives the worst figure of each row at each corner (of the 30 mismatch samples
+at tt for the rows that have them). In that run `signoff run signoff/stage1.toml`
+ended `SIGNOFF PASS`, and `signoff run signoff/tacit_servo.toml` met every row but
+the two on the pending list, caught three of its four planted faults, and ended
+`SIGNOFF FAIL` after 79 min: the offset bench on the chain of the bias fault had
+not finished at ss_cold after 30 minutes, while its other three corners read the
+chain as dead. The offset bench now reads its state check on the power-up's last
+point first, and a chain that powers up dead reads as the whole supply with no
+Newton step (design note on the operating point). That change was checked with
+the fault's offset runs at tt and ss_cold (1200 and 1080 mV, 57 s) and the offset
+bench at tt and ss_cold and over its 30 samples at tt (figures as in the table),
+not in a whole run of CI. The
+transducer is modelled at resonance as 1 kOhm in two 500 Ohm halves with 1 nF
+across the inputs, driven from a floating source, and the output is loaded by
+2 pF per side.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
 | stage1_gain | stage1_ac.gain_db (dB) | 19.5 to 20.5 | extracted stage 1 | 19.69 | 19.72 | 19.69 | 19.63 |
 | gain | ac.gain_db (dB) | 58.5 to 61.5 | extracted stage 1 in the chain | 59.93 | 59.97 | 59.88 | 59.78 |
 | bandwidth | ac.f_high_khz (kHz) | at least 120 | extracted stage 1 in the chain | 160.2 | 152.9 | 152.3 | 165.9 |
-| highpass | ac.f_low_khz (kHz) | at most 5 | extracted stage 1 in the chain | 2.72 | 2.33 | 2.15 | 3.35 |
 | echo_tt | echo.gain_db (dB) | 58.5 to 61.5, tt | extracted stage 1 in the chain | 59.91 |  |  |  |
-| echo | echo.gain_db (dB) | 58.5 to 61.5 | extracted stage 1 in the chain | 59.91 | 59.95 | 59.86 | 59.77 |
-| offset_pos | offset.pos_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.567 | 0.862 | 0.700 | 0.425 |
-| offset_neg | offset.neg_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.567 | 0.862 | 0.700 | 0.425 |
-| common_mode | offset.cm_mv (mV) | at most 15 (own row) | extracted stage 1 in the chain | 1.96 | 3.19 | 2.58 | 3.40 |
-| offset_pos_mismatch | offset.pos_mv (mV), worst of the 28 samples finished | at most 25, 30 samples at tt | extracted stage 1 in the chain | 12.5 |  |  |  |
-| offset_neg_mismatch | offset.neg_mv (mV), worst of the 28 samples finished | at most 25, 30 samples at tt | extracted stage 1 in the chain | 11.5 |  |  |  |
-| common_mode_mismatch | offset.cm_mv (mV), worst of the 28 samples finished | at most 15, 30 samples at tt (own row) | extracted stage 1 in the chain | 7.23 |  |  |  |
-| noise | noise.vn_nv (nV/rtHz) | at most 60 | extracted stage 1 in the chain | 40.1 | 38.7 | 47.0 | 42.0 |
-| supply_current | wake.idd_ua (uA) | at most 70, tt | extracted stage 1 in the chain | 50.2 |  |  |  |
-| power | wake.power_uw (uW) | at most 100 | extracted stage 1 in the chain | 60.3 | 37.9 | 55.8 | 96.6 |
-| wake | wake.settle_ms (ms) | at most 2 | extracted stage 1 in the chain | 0.642 | 0.796 | 0.761 | 0.487 |
-| servo_cap | caps.servo_pf (pF) | at most 30 | extracted stage 1 in the chain | 26.0 | 28.6 | 28.6 | 23.4 |
-| bias_current | startup.iref_ua (uA) | at least 0.2 | schematic (bias) | 0.956 | 0.698 | 1.03 | 1.36 |
+| echo | echo.gain_db (dB) | 58.5 to 61.5 | extracted stage 1 in the chain | 59.91 | 59.95 | 59.87 | 59.77 |
+| offset_pos | offset.pos_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.5668 | 0.8622 | 0.6999 | 0.4253 |
+| offset_neg | offset.neg_mv (mV) | at most 25 | extracted stage 1 in the chain | 0.5668 | 0.8622 | 0.6999 | 0.4253 |
+| offset_pos_mismatch | offset.pos_mv (mV), worst of 30 samples | at most 25, 30 samples | extracted stage 1 in the chain | 12.51 |  |  |  |
+| offset_neg_mismatch | offset.neg_mv (mV), worst of 30 samples | at most 25, 30 samples | extracted stage 1 in the chain | 11.54 |  |  |  |
+| highpass | ac.f_low_khz (kHz) | at most 5 | extracted stage 1 in the chain | 2.716 | 2.332 | 2.149 | 3.348 |
+| noise | noise.vn_nv (nV/rtHz) | at most 60 | extracted stage 1 in the chain | 40.12 | 38.67 | 47 | 42.04 |
+| supply_current | wake.idd_ua (uA) | at most 70, tt | extracted stage 1 in the chain | 50.22 |  |  |  |
+| power | wake.power_uw (uW) | at most 100 | extracted stage 1 in the chain | 60.26 | 37.9 | 55.81 | 96.63 |
+| servo_cap | caps.servo_pf (pF) | at most 30 | extracted stage 1 in the chain | 25.99 | 28.58 | 28.59 | 23.4 |
+| wake | wake.settle_ms (ms) | at most 2 | extracted stage 1 in the chain | 0.6421 | 0.7961 | 0.7613 | 0.4867 |
+| pm_stage1 | loops.stage1_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 78 | 79.76 | 80.09 | 76.28 |
+| pm_stage1_cm | loops.stage1_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 50.55 | 52.54 | 50.72 | 48.08 |
+| pm_stage2 | loops.stage2_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 89.68 | 103.8 | 105.6 | 80.06 |
+| pm_stage2_cm | loops.stage2_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 83.3 | 75.03 | 82.9 | 83.7 |
+| pm_stage3 | loops.stage3_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 64.64 | 69.97 | 70.41 | 59.33 |
+| pm_stage3_cm | loops.stage3_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 58.14 | 54.91 | 61.42 | 55.26 |
+| pm_servo1 | loops.servo1_deg (deg) | at least 45 | extracted stage 1 in the chain | 92.21 | 92.56 | 92.39 | 91.93 |
+| pm_servo2 | loops.servo2_deg (deg) | at least 45 | extracted stage 1 in the chain | 92.05 | 92.37 | 92.23 | 91.9 |
+| pm_servo3 | loops.servo3_deg (deg) | at least 45 | extracted stage 1 in the chain | 92.05 | 92.38 | 92.22 | 91.89 |
+| pm_integrator1 | loops.int1_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 60.55 | 64.52 | 63.2 | 53.45 |
+| pm_integrator1_cm | loops.int1_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 97.57 | 102.9 | 100.8 | 91.08 |
+| pm_integrator2 | loops.int2_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 77.64 | 79.81 | 78.81 | 73.45 |
+| pm_integrator2_cm | loops.int2_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 98.8 | 102.3 | 99.78 | 95.3 |
+| pm_integrator3 | loops.int3_dm_deg (deg) | at least 45 | extracted stage 1 in the chain | 77.63 | 79.8 | 78.8 | 73.45 |
+| pm_integrator3_cm | loops.int3_cm_deg (deg) | at least 45 | extracted stage 1 in the chain | 98.69 | 102.1 | 99.69 | 95.26 |
+| bias_current | startup.iref_ua (uA) | at least 0.2 | schematic (bias) | 0.956 | 0.6978 | 1.025 | 1.362 |
 | bias_start_fast | startup.fast_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
 | bias_start_slow | startup.slow_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
+| model_highpass | model.hp_error_pct (%) | at most 15 | model, fitted to the extracted stage 1 in the chain | 0.0362 | 0.0903 | 0.0897 | 0.00193 |
+| model_ping_train | model.ping_gain_db (dB) | 58.5 to 61.5 | model, fitted to the extracted stage 1 in the chain | 59.72 | 59.68 | 59.63 | 59.62 |
+| thd | thd.thd_db (dB) | at most -46 (stretch) | extracted stage 1 in the chain | -57.63 | -57.57 | -58.8 | -55.88 |
+| burst_recovery | burst.recover_us (us) | at most 200 (stretch) | extracted stage 1 in the chain | 42.09 | 131.9 | 53.81 | 180.6 |
+| common_mode | offset.cm_mv (mV) | at most 15 | extracted stage 1 in the chain | 1.96 | 3.19 | 2.577 | 3.401 |
+| common_mode_mismatch | offset.cm_mv (mV), worst of 30 samples | at most 15, 30 samples | extracted stage 1 in the chain | 7.234 |  |  |  |
+| startup_held_supply | hold.toggles | at most 0 | extracted stage 1 in the chain | 69 | 0 | 100 | 247 |
+| wake_long_ramp | wake_long.settle_ms (ms) | at most 2 | extracted stage 1 in the chain | 0 | 0 | 0 | 0 |
+| servo_resistor_linearity | servo_block.servo1_loss_pct (%) | at most 20 | schematic (bias, servos 1 and 3) | 17.62 | 23.23 | 13.26 | 13.97 |
+| wake_slow_ramp | wake_slow.settle_ms (ms) | at most 2 | extracted stage 1 in the chain | 0.2954 | 0.6186 | 0.5194 | 0.03524 |
 
 signoff's status column reads "on the schematic" for the chain's rows, because
 the chain also holds the schematic blocks (bias, stages 2 and 3, their servos);
-each run's last line names them. The wake bench's state line put every stage's
-output common mode within 3.4 mV of VCM at the four corners in the same run.
-The loops bench finished in the same run shortly after the table was written:
-every loop row (pm_stage1 to pm_integrator3_cm) was met at the four corners, and
-the least margin of each corner was stage 1's CMFB loop on the extracted stage 1,
-50.6, 52.5, 50.7 and 48.1 deg at tt, ss_cold, ss_hot and ff_hot (stages 2 and 3's
-CMFB loops 75.0 to 83.7 and 54.9 to 61.4 deg). The servo block bench read
-a conductance loss of 23.2% at ss_cold (`signoff sim signoff/tacit_servo.toml
-servo_block --corner ss_cold`), against the 20% of the project's row, and the
-hold bench read no detector toggle at ss_cold but 69 at tt, 23 in each stage at
-the 0.75 V step (`signoff sim signoff/tacit_servo.toml hold --corner C`), which
-is on the pending list.
-
-The model rows (model_highpass, model_ping_train) have no figure because the
-Verilog-A model is not built yet. The plan's own targets (servo DC loop gain and
-loaded op-amp gain) are printed by the loops bench and are not rows of the
-specification. Rows not met, and parts of the specification not built yet, are
-listed with their reasons in `signoff/pending`.
+each run's last line names them. Two rows of the project's own configuration are
+not met and stand on the pending list with their analysis and three recorded
+attempts each: startup_held_supply (the start-up detectors toggle with the supply
+held at steps from 0.6 to 0.8 V at tt, ss_hot and ff_hot) and
+servo_resistor_linearity (the active resistor loses 23.2% of its conductance at
+ss_cold). Beside its two rows the model bench printed, in the same run, the
+model's noise at 40 kHz equal to the transistors' at every corner (40.12, 38.67,
+47.0 and 42.04 nV/rtHz) and output offsets with 10 mV at the source within 3 uV
+of theirs (0.5682 against 0.5668 mV at tt). The plan's own targets (servo DC loop
+gain and loaded op-amp gain) are printed by the loops bench and are not rows of
+the specification. Parts of the specification not built yet are listed with their
+reasons in `signoff/pending`.
 
 ## Layout
 
@@ -164,6 +190,7 @@ CORNER=ff_hot` one bench.
 | benches/ | ngspice decks, one a figure group, the loop-gain script `loops.py` and the capacitor sum `caps.py` |
 | tools/gmid.py | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept from the kit at every corner into build/gmid/ |
 | tools/mismatch.py, tools/crossings.py | the mismatch and crossings runs outside CI, with their summaries |
+| tools/results_table.py | the results table above, from a run's values.csv files |
 | signoff/ | the locked limits, the configuration, and the pending list |
 | tests/ | unit tests of the scripts, and the planted faults in tests/faults/ |
 | doc/ | the design review table, the design notes and the model's reference |
