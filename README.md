@@ -42,7 +42,9 @@ point first, and a chain that powers up dead reads as the whole supply with no
 Newton step (design note on the operating point). That change was checked with
 the fault's offset runs at tt and ss_cold (1200 and 1080 mV, 57 s) and the offset
 bench at tt and ss_cold and over its 30 samples at tt (figures as in the table),
-not in a whole run of CI. The
+and then by `.ci/run` in a fresh clone of commit ae8a3f1 with an empty HOME: 57 min
+on 8 cores, `SIGNOFF PASS` for stage 1, `SIGNOFF OPEN` for the chain with only the
+two pending rows failing, all four planted faults caught, exit 0. The
 transducer is modelled at resonance as 1 kOhm in two 500 Ohm halves with 1 nF
 across the inputs, driven from a floating source, and the output is loaded by
 2 pF per side.
