@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CHAIN_BENCHES := ac echo offset noise wake
 
-.PHONY: all gmid model chain bench pytest signoff test mismatch crossings overload clean layout layout-png
+.PHONY: all gmid model chain bench pytest signoff test mismatch crossings overload records datasheet clean layout layout-png
 
 all: gmid
 
@@ -50,6 +50,16 @@ crossings:
 # overloads of 3 and 10 times the burst row's 100 mV at the corner with the least margin
 overload:
 	signoff sim signoff/tacit_servo.toml burst --corner ff_hot --at burst=0.3,1 --out build/overload -j 2
+
+# the model's long records at one corner from the parameters that a signoff run fitted, and the
+# datasheet from that run (RUN, signoff's folder; RUN_LABEL names the run in the text)
+RUN ?= build/signoff
+records: model
+	$(PYTHON) tools/model_records.py --run $(RUN)/tacit_servo/spec/model --corner $(CORNER) --out build/records
+
+datasheet:
+	@test -n "$(RUN_LABEL)" || { echo "RUN_LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --records build/records --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

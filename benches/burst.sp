@@ -18,14 +18,20 @@ XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
 XLOAD outp outn adc_load
 
+* replica of the bias cell's RB (XRB, kept equal to it), to read the reference current
+* from the voltage across RB
+XRBREF rbtop 0 0 rppd w=1u l=37u b=5
+VRBREF rbtop 0 0.1
+
 * KLU: the sparse solver's factor time is most of a step on the extracted netlist
 .option klu
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vcm xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.xbias.nr vrbref#branch
 tran 0.1u 3.6m 2m 0.25u
 let vd = v(outp) - v(outn)
+wrdata burst.dat vd
 let points = length(vd)
 let dev = abs(vd - vd[points - 1])
 let index = points - 1
@@ -38,6 +44,19 @@ end
 let recover_us = (time[index] - 2.6m) * 1e6
 if recover_us < 0
   let recover_us = 0
+end
+
+* a chain that the burst leaves dead or latched has not recovered: the record's length
+let iref = -v(xdut.xbias.nr)[points - 1] * i(vrbref)[points - 1] / 0.1
+let vcm = v(vcm)[points - 1]
+let cm1 = (v(xdut.out1p)[points - 1] + v(xdut.out1n)[points - 1]) / 2 - vcm
+let cm2 = (v(xdut.out2p)[points - 1] + v(xdut.out2n)[points - 1]) / 2 - vcm
+let cm3 = (v(outp)[points - 1] + v(outn)[points - 1]) / 2 - vcm
+let final = vd[points - 1]
+let alive = (iref ge 0.2e-6) * (abs(cm1) lt 0.05) * (abs(cm2) lt 0.05) * (abs(cm3) lt 0.05) * (abs(final) lt 0.025)
+echo "state: iref $&iref cm $&cm1 $&cm2 $&cm3 out $&final alive $&alive"
+if alive = 0
+  let recover_us = 1000
 end
 echo "recover_us = $&recover_us"
 .endc

@@ -34,7 +34,13 @@ TRANSMIT_LENGTH = 0.2e-3
 ECHO_DELAY = 1.8e-3
 ECHO_LENGTH = 0.6e-3
 ECHO_V = 0.3e-3
-KEYS = ("g", "fp", "fin", "rin", "clip", "vos", "white", "kf", "af", "k", "tau", "a0", "ilim", "vlin", "vsos")
+# the thd bench's tone, after the burst has settled: the knee of the clip from its distortion
+TONE_V = 0.515e-3
+TONE_START = 3.7e-3
+TONE_STOP = 4.2e-3
+TONE_CYCLES = 10
+HARMONICS = range(2, 7)
+KEYS = ("g", "fp", "fin", "rin", "clip", "knee", "vos", "white", "kf", "af", "k", "tau", "a0", "ilim", "vlin", "vsos")
 
 
 class ModelError(RuntimeError):
@@ -135,6 +141,40 @@ def loop_ratio(text, cell):
             raise ModelError(f"{cell} has no {name} with a length")
         lengths[name] = float(match.group(1))
     return lengths["XRFP"] / lengths["XRJP"]
+
+
+def harmonics(times, values, frequency, cycles):
+    """Amplitude of the fundamental and of each harmonic over the last whole cycles of a record, from the
+    mean of the signal times a cosine and a sine on an even grid of 200 points a cycle."""
+    period = 1 / frequency
+    start = times[-1] - cycles * period
+    if len(times) < 2 or times[0] > start or any(b <= a for a, b in zip(times, times[1:])):
+        raise ModelError("the record is too short for the harmonics or its time does not rise")
+    count = 200 * cycles
+    grid = [start + index * period / 200 for index in range(count)]
+    samples = []
+    index = 0
+    for t in grid:
+        while times[index + 1] < t:
+            index += 1
+        share = (t - times[index]) / (times[index + 1] - times[index])
+        samples.append(values[index] + share * (values[index + 1] - values[index]))
+    amplitudes = {}
+    for order in (1, *HARMONICS):
+        phases = [2 * math.pi * order * index / 200 for index in range(count)]
+        cosine = sum(v * math.cos(phase) for v, phase in zip(samples, phases)) / count
+        sine = sum(v * math.sin(phase) for v, phase in zip(samples, phases)) / count
+        amplitudes[order] = 2 * math.hypot(cosine, sine)
+    if amplitudes[1] <= 0:
+        raise ModelError("the record has no fundamental")
+    return amplitudes
+
+
+def thd_db(amplitudes):
+    power = sum(amplitudes[order] ** 2 for order in HARMONICS)
+    if power <= 0:
+        raise ModelError("the record has no harmonic at all")
+    return 10 * math.log10(power / amplitudes[1] ** 2)
 
 
 def recovery(times, values, start):
@@ -240,14 +280,15 @@ def transistor_runs(folder, header, netlist):
     frequencies = [row[0] for row in rows]
     response = [row[1] for row in rows]
 
-    # the burst row's burst, which clips every stage
+    # the burst row's burst, which clips every stage, then the thd bench's tone
     simulate(folder, "burst", chain_deck(
-        "clipping burst through the chain", header, netlist,
+        "clipping burst through the chain, then a tone near full swing", header, netlist,
         ["VDD vdd 0 pwl(0 0 10u {vdd})",
          f"VBURST a mid dc 0 sin(0 {BURST_V} 40k {BURST_START})",
-         f"VSTOP mid b dc 0 sin(0 {-BURST_V} 40k {BURST_STOP})", ".option klu trtol=1"],
+         f"VSTOP mid tone dc 0 sin(0 {-BURST_V} 40k {BURST_STOP})",
+         f"VTONE tone b dc 0 sin(0 {TONE_V} 40k {TONE_START})", ".option klu trtol=1"],
         ["save " + " ".join(node for pair in STAGE_NODES[1:] for node in pair),
-         "tran 0.1u 3.6m 2m 0.25u", *differential[1:], "wrdata burst.dat v1 v2 v3", "quit 0"]))
+         f"tran 0.1u {TONE_STOP:.6g} 2m 0.25u", *differential[1:], "wrdata burst.dat v1 v2 v3", "quit 0"]))
     burst = read_columns(folder / "burst.dat", 3)
     return {
         "frequencies": frequencies,
@@ -305,7 +346,7 @@ def parameters(runs, ratios, temperature):
     at_10k = (runs["noise_10k"] ** 2 - thermal) * abs(source_divider(2j * math.pi * FLICKER_HZ, rin)) ** 2
     white, flicker = white_and_flicker(at_40k, at_10k)
 
-    # swing of each stage in the burst
+    # swing of each stage in the burst, and the knee from the tone's distortion
     times = [row[0] for row in runs["burst"]]
     inside = [row[1] for row in runs["burst"] if BURST_START <= row[0] <= BURST_STOP]
     if not inside:
@@ -316,12 +357,17 @@ def parameters(runs, ratios, temperature):
         q.update(vos=0.0, white=0.0, kf=0.0, af=1.0, vsos=0.0, ilim=1e-9, vlin=0.05)
     stages[0]["white"] = white
     stages[0]["kf"] = flicker
+    tone = [row for row in runs["burst"] if row[0] >= TONE_START]
+    amplitudes = harmonics([row[0] for row in tone], [row[1][2] for row in tone], SIGNAL_HZ, TONE_CYCLES)
+    for q in stages:
+        q["knee"] = 4.0
 
     # the last servo's offset carries the chain's output offset at zero input
     middle = (runs["out_pos"] + runs["out_neg"]) / 2
     stages[2]["vsos"] = middle * (1 + stages[2]["a0"]) / stages[2]["a0"]
-    target = recovery(times, [row[1][2] for row in runs["burst"]], BURST_STOP)
-    return stages, target
+    before = [row for row in runs["burst"] if row[0] <= BURST_STOP + 1e-3]
+    target = recovery([row[0] for row in before], [row[1][2] for row in before], BURST_STOP)
+    return stages, target, amplitudes
 
 
 def model_card(stages):
@@ -360,6 +406,17 @@ def model_recovery(folder, osdi, stages, vlin, supply):
     return recovery([row[0] for row in rows], [row[1][0] for row in rows], BURST_STOP - 2e-3)
 
 
+def model_tone(folder, osdi, stages, supply, temperature):
+    """Harmonics of the model's output for the transistors' tone, over the last cycles of 0.5 ms."""
+    simulate(folder, "model_tone", model_deck(
+        "model: tone near full swing", osdi, stages,
+        [f".param vdd={supply}", f".temp {temperature}", f"VS a b dc 0 sin(0 {TONE_V} 40k 0)"],
+        ["save outp outn", "tran 0.1u 0.5m 0 0.25u", "let v3 = v(outp) - v(outn)", "wrdata model_tone.dat v3",
+         "quit 0"]))
+    rows = read_columns(folder / "model_tone.dat", 1)
+    return harmonics([row[0] for row in rows], [row[1][0] for row in rows], SIGNAL_HZ, TONE_CYCLES)
+
+
 def ping_sources():
     """Transmit bursts of 100 mV and echoes of 0.3 mV, each a sine switched on and off at zero crossings."""
     lines = []
@@ -396,7 +453,8 @@ def model_figures(folder, osdi, stages, supply, temperature):
          f"meas tran bottom min v3 from={end - 5 / SIGNAL_HZ:.6g} to={end:.6g}",
          "let gain = 20 * log10((top - bottom) / 2 / 0.3m)", 'echo "ping_gain = $&gain"', "quit 0"]))
     ping = printed((folder / "model_ping.log").read_text(), "ping_gain")
-    return {"low": low, "noise_40k": printed(output, "noise_40k"), "out_pos": printed(output, "out_pos"),
+    tone = model_tone(folder, osdi, stages, supply, temperature)
+    return {"tone": tone,"low": low, "noise_40k": printed(output, "noise_40k"), "out_pos": printed(output, "out_pos"),
             "out_neg": printed(output, "out_neg"), "ping": ping}
 
 
@@ -412,10 +470,20 @@ def main():
     ratios = [loop_ratio((ROOT / path).read_text(), cell) for path, cell in STAGES]
 
     runs = transistor_runs(folder, header, netlist)
-    stages, target = parameters(runs, ratios, temperature)
-    vlin = fit_rising(lambda value: model_recovery(folder, osdi, stages, value, supply), target, 2e-3, 2.0, steps=14)
-    for q in stages:
-        q["vlin"] = vlin
+    stages, target, tone = parameters(runs, ratios, temperature)
+
+    # vlin sets the recovery and, through the servos' own distortion, some of the THD that the knee
+    # sets, so each is fitted twice with the other's last value
+    def with_value(key, value):
+        return [dict(q, **{key: value}) for q in stages]
+
+    for _ in range(2):
+        vlin = fit_rising(lambda value: model_recovery(folder, osdi, stages, value, supply), target, 2e-3, 2.0,
+                          steps=14)
+        stages = with_value("vlin", vlin)
+        knee = fit_rising(lambda value: -thd_db(model_tone(folder, osdi, with_value("knee", value), supply,
+                                                           temperature)), -thd_db(tone), 1.0, 40.0, steps=12)
+        stages = with_value("knee", knee)
     (folder / "parameters.inc").write_text(model_card(stages) + "\n")
     model = model_figures(folder, osdi, stages, supply, temperature)
 
@@ -430,6 +498,11 @@ def main():
     print(f"model_offset_pos_mv = {abs(model['out_pos']) * 1e3:.4g}")
     print(f"transistor_offset_neg_mv = {abs(runs['out_neg']) * 1e3:.4g}")
     print(f"model_offset_neg_mv = {abs(model['out_neg']) * 1e3:.4g}")
+    print(f"transistor_tone_vpp = {2 * tone[1]:.4g}")
+    print(f"model_tone_vpp = {2 * model['tone'][1]:.4g}")
+    print(f"transistor_thd_db = {thd_db(tone):.4g}")
+    print(f"model_thd_db = {thd_db(model['tone']):.4g}")
+    print(f"model_knee = {stages[0]['knee']:.4g}")
     print(f"transistor_recover_us = {target * 1e6:.4g}")
     print(f"model_vlin_mv = {vlin * 1e3:.4g}")
     return 0

@@ -20,5 +20,10 @@ noise v(outp,outn) VS lin 3 39k 41k
 setplot noise1
 let vn = inoise_spectrum[1] * 1e9
 echo "vn_nv = $&vn"
+
+* the density from 100 Hz to 1 MHz, for the datasheet's curve
+noise v(outp,outn) VS dec 10 100 1meg
+setplot noise3
+wrdata noise.dat inoise_spectrum
 .endc
 .end

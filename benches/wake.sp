@@ -21,10 +21,11 @@ VRBREF rbtop 0 0.1
 .control
 set num_threads=1
 tran 0.5u 4m 0 2u
+let vd = v(outp) - v(outn)
+wrdata wake.dat v(vdd) vd
 
 * settled when the chain ends in its operating state: bias on, every stage's
 * output common mode within 50 mV of VCM, output within 25 mV of zero
-let vd = v(outp) - v(outn)
 let points = length(vd)
 let final = vd[points - 1]
 let dev = abs(vd - final)

@@ -382,3 +382,14 @@ flicker together through 10 kHz and 40 kHz, and puts all of it in flicker where
 the two points fall faster than 1/f. The model then gives the transistors' noise
 at 40 kHz at every corner (model bench, ``signoff sim signoff/tacit_servo.toml
 model --corner ff_hot``: 42.04 against 42.04 nV/rtHz).
+
+Distortion of the model's clip
+------------------------------
+
+The first model clipped each stage with a tanh at the burst's swing. Its first
+long record at tt (model records on the parameters of the CI run of ca3b13b) gave
+-35.8 dB of THD at 0.94 Vpp, where the thd bench gives -57.6 dB on the
+transistors at 1 Vpp: a tanh bends from the origin, while the op-amps stay linear
+until close to their swing. The clip now has a knee, and the model bench fits it
+to the THD of a 0.515 mV tone that it runs through the transistor chain after
+the burst.

@@ -19,7 +19,7 @@ Modules
 Module            Ports                         Contents
 ================  ============================  ==============================================
 gain_stage        INP INN OUTP OUTN SERVOP      one stage with its input pole, closed-loop
-                  SERVON VCM                    pole, offset, noise and tanh clip
+                  SERVON VCM                    pole, offset, noise and clip
 dc_servo          SP SN OP ON VCM               one servo integrator with its slew limit,
                                                 leak and offset
 receive_chain     INP INN OUTP OUTN VCM VDD     the whole chain, with the ports of the
@@ -41,8 +41,11 @@ referred to the stage input and n the input-referred noise::
 
   pole + d(pole)/dt / (2 pi fin) = vin + n
   amp  + d(amp)/dt  / (2 pi fp)  = -g (pole + vos + inject)
-  vout = 2 clip tanh(amp / (2 clip))
+  vout = amp / (1 + |amp / (2 clip)|^knee)^(1 / knee)
 
+The clip is flat at 2 clip and, for a knee of 2 or more, linear to within
+(amp / 2 clip)^knee / knee below it. A tanh clip (about a knee of 2) gave -36 dB
+of THD at 1 Vpp where the transistors give -58 dB, so the knee is fitted too.
 Each input pin is loaded by rin to VCM, and n has the density
 white + kf / f^af (V^2/Hz), which .noise sees. For each servo, with
 rs = vlin / ilim, cs = tau / rs and rleak = a0 rs / (g k)::
@@ -75,6 +78,7 @@ fp     Hz      closed-loop pole of the op-amp
 fin    Hz      input pole of the source or previous stage
 rin    Ohm     input resistance per side to VCM
 clip   V       output swing per side about VCM
+knee   1       sharpness of the clip, at least 1
 vos    V       input-referred offset of the stage
 white  V^2/Hz  input-referred white noise density
 kf     V^2     flicker coefficient, density kf / f^af
@@ -94,7 +98,8 @@ Parameters from the transistors
 The bench runs the transistor chain three times at its corner: a 4 ms power-up,
 then from its end state (as ``.nodeset``) an ac sweep from 0.1 Hz to 10 MHz,
 ``.noise`` at 40 kHz and 10 kHz and the operating points with +10 and -10 mV at
-the source, and the burst row's 0.5 ms, 100 mV burst after a 2 ms power-up.
+the source, and the burst row's 0.5 ms, 100 mV burst after a 2 ms power-up,
+followed from 3.7 ms by the thd bench's 0.515 mV tone.
 From these it sets:
 
 =====================  ===========================================================
@@ -110,6 +115,10 @@ white, kf (stage 1)    the chain's input-referred noise at 40 kHz and 10 kHz, le
                        and 3 are noiseless in the model
 clip                   half of each stage's largest differential output in the
                        burst
+knee                   one value for the three stages, by bisection, so that the
+                       three stages' static curves, driven to the tone's output
+                       amplitude, give the THD (harmonics 2 to 6) of the
+                       transistor chain's last ten cycles of the tone
 vsos (stage 3)         the mean of the outputs with +10 and -10 mV at the source
 vlin                   one value for the three servos, by bisection, so that the
                        model's recovery from the burst equals the transistors'
@@ -123,7 +132,8 @@ transistor chain's in the same ac sweep) and model.ping_gain_db (the last echo o
 a 20 ms ping train: five pings 4 ms apart, each a 0.2 ms, 100 mV transmit burst
 that clips the chain and a 0.6 ms, 0.3 mV echo 1.8 ms after it, measured over its
 last five cycles), and beside them the model's and the transistors' noise at
-40 kHz, output offsets with +10 and -10 mV at the source and burst recovery. The
+40 kHz, output offsets with +10 and -10 mV at the source, burst recovery, and
+the tone's output amplitude and THD (the model's from a run of its own). The
 fitted parameters are written to parameters.inc in the run folder.
 
 Tests
@@ -137,7 +147,7 @@ Runge-Kutta integration at 10 ns for the burst and the echo. The decks are the
 chain's ac response, its noise at 40 and 2 kHz, its output offset with +10 and
 -10 mV at the source, a 0.5 ms, 100 mV burst with its recovery, a clipped
 transmit burst followed by a 0.3 mV echo, and the chain built from the single
-modules. Eleven broken copies of the model (a servo or stage of the wrong sign,
-a pole, tau, leak, clip, noise or slew doubled, an offset of the wrong sign) are
-each caught by at least one deck. tests/test_model_bench.py checks the bench's
+modules. Twelve broken copies of the model (a servo or stage of the wrong sign,
+a pole, tau, leak, clip, noise or slew doubled, the knee ignored, an offset of
+the wrong sign) are each caught by at least one deck. tests/test_model_bench.py checks the bench's
 fitting and reading code on responses and records with known answers.

@@ -8,15 +8,19 @@
 // stage, in differential volts
 //   pole + d(pole)/dt / (2 pi fin) = vin + noise
 //   amp + d(amp)/dt / (2 pi fp) = -g (pole + vos + inject)
-//   vout = 2 clip tanh(amp / (2 clip)), split evenly about vcm
-`define STAGE(inp, inn, outp, outn, vcm, pole, amp, inject, g, fp, fin, rin, clip, vos, white, kf, af, white_name, flicker_name) \
+//   vout = amp / (1 + |amp / (2 clip)|^knee)^(1 / knee), split evenly about vcm
+// The small term under the power keeps its derivative finite at amp = 0.
+`define CLIPPED(amp, clip, knee) \
+    ((amp) / pow(1 + pow((amp) * (amp) / (4 * (clip) * (clip)) + 1e-18, (knee) / 2), 1 / (knee)))
+
+`define STAGE(inp, inn, outp, outn, vcm, pole, amp, inject, g, fp, fin, rin, clip, knee, vos, white, kf, af, white_name, flicker_name) \
     I(inp, vcm) <+ V(inp, vcm) / (rin); \
     I(inn, vcm) <+ V(inn, vcm) / (rin); \
     I(pole) <+ V(pole) - V(inp, inn) + ddt(V(pole)) / (`M_TWO_PI * (fin)); \
     I(pole) <+ white_noise(white, white_name) + flicker_noise(kf, af, flicker_name); \
     I(amp) <+ V(amp) + (g) * (V(pole) + (vos) + (inject)) + ddt(V(amp)) / (`M_TWO_PI * (fp)); \
-    V(outp) <+ V(vcm) + (clip) * tanh(V(amp) / (2 * (clip))); \
-    V(outn) <+ V(vcm) - (clip) * tanh(V(amp) / (2 * (clip)));
+    V(outp) <+ V(vcm) + `CLIPPED(V(amp), clip, knee) / 2; \
+    V(outn) <+ V(vcm) - `CLIPPED(V(amp), clip, knee) / 2;
 
 // servo, with rs = vlin / ilim, cs = tau / rs and rleak = a0 rs / (g k)
 //   cs d(state)/dt = ilim tanh((vout - vsos) / vlin) - state / rleak
@@ -34,6 +38,7 @@ module gain_stage(INP, INN, OUTP, OUTN, SERVOP, SERVON, VCM);
     parameter real fin = 10M from (0:inf);
     parameter real rin = 20k from (0:inf);
     parameter real clip = 0.25 from (0:inf);
+    parameter real knee = 2 from [1:inf);
     parameter real vos = 0;
     parameter real white = 0 from [0:inf);
     parameter real kf = 0 from [0:inf);
@@ -41,7 +46,7 @@ module gain_stage(INP, INN, OUTP, OUTN, SERVOP, SERVON, VCM);
 
     analog begin
         `STAGE(INP, INN, OUTP, OUTN, VCM, pole, amp, V(SERVOP, SERVON),
-               g, fp, fin, rin, clip, vos, white, kf, af, "white", "flicker")
+               g, fp, fin, rin, clip, knee, vos, white, kf, af, "white", "flicker")
     end
 endmodule
 
@@ -86,6 +91,7 @@ module receive_chain(INP, INN, OUTP, OUTN, VCM, VDD, VSS);
     parameter real fin1 = 10M from (0:inf);
     parameter real rin1 = 20k from (0:inf);
     parameter real clip1 = 0.25 from (0:inf);
+    parameter real knee1 = 2 from [1:inf);
     parameter real vos1 = 0;
     parameter real white1 = 0 from [0:inf);
     parameter real kf1 = 0 from [0:inf);
@@ -102,6 +108,7 @@ module receive_chain(INP, INN, OUTP, OUTN, VCM, VDD, VSS);
     parameter real fin2 = 1M from (0:inf);
     parameter real rin2 = 100k from (0:inf);
     parameter real clip2 = 0.25 from (0:inf);
+    parameter real knee2 = 2 from [1:inf);
     parameter real vos2 = 0;
     parameter real white2 = 0 from [0:inf);
     parameter real kf2 = 0 from [0:inf);
@@ -118,6 +125,7 @@ module receive_chain(INP, INN, OUTP, OUTN, VCM, VDD, VSS);
     parameter real fin3 = 1M from (0:inf);
     parameter real rin3 = 100k from (0:inf);
     parameter real clip3 = 0.25 from (0:inf);
+    parameter real knee3 = 2 from [1:inf);
     parameter real vos3 = 0;
     parameter real white3 = 0 from [0:inf);
     parameter real kf3 = 0 from [0:inf);
@@ -146,15 +154,15 @@ module receive_chain(INP, INN, OUTP, OUTN, VCM, VDD, VSS);
         rleak3 = a03 * rs3 / (g3 * k3);
 
         `STAGE(INP, INN, out1p, out1n, VCM, pole1, amp1, k1 * V(state1),
-               g1, fp1, fin1, rin1, clip1, vos1, white1, kf1, af1, "white1", "flicker1")
+               g1, fp1, fin1, rin1, clip1, knee1, vos1, white1, kf1, af1, "white1", "flicker1")
         `SERVO(out1p, out1n, state1, vsos1, cs1, rleak1, ilim1, vlin1)
 
         `STAGE(out1p, out1n, out2p, out2n, VCM, pole2, amp2, k2 * V(state2),
-               g2, fp2, fin2, rin2, clip2, vos2, white2, kf2, af2, "white2", "flicker2")
+               g2, fp2, fin2, rin2, clip2, knee2, vos2, white2, kf2, af2, "white2", "flicker2")
         `SERVO(out2p, out2n, state2, vsos2, cs2, rleak2, ilim2, vlin2)
 
         `STAGE(out2p, out2n, OUTP, OUTN, VCM, pole3, amp3, k3 * V(state3),
-               g3, fp3, fin3, rin3, clip3, vos3, white3, kf3, af3, "white3", "flicker3")
+               g3, fp3, fin3, rin3, clip3, knee3, vos3, white3, kf3, af3, "white3", "flicker3")
         `SERVO(OUTP, OUTN, state3, vsos3, cs3, rleak3, ilim3, vlin3)
     end
 endmodule

@@ -19,7 +19,7 @@ ECHO_V = 0.3e-3
 ECHO_LENGTH = 0.5e-3
 RECOVERY_BAND = 0.05
 
-STAGE_KEYS = ("g", "fp", "fin", "rin", "clip", "vos", "white", "kf", "af",
+STAGE_KEYS = ("g", "fp", "fin", "rin", "clip", "knee", "vos", "white", "kf", "af",
               "k", "tau", "a0", "ilim", "vlin", "vsos")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -108,7 +108,8 @@ class Chain:
     # large signal
 
     def clipped(self, q, amp):
-        return 2 * q["clip"] * math.tanh(amp / (2 * q["clip"]))
+        share = (amp * amp / (4 * q["clip"] ** 2) + 1e-18) ** (q["knee"] / 2)
+        return amp / (1 + share) ** (1 / q["knee"])
 
     def servo_rate(self, q, vout, state):
         leak = q["g"] * q["k"] / q["a0"]
@@ -218,11 +219,11 @@ def expected_figures(chain):
         "vcm_v": (0.6, 1e-6),
     }
 
-    clip = stages[2]["clip"]
     times, outputs = chain.transient(burst_source, BURST_END)
+    inside = [v for t, v in zip(times, outputs) if 0.2e-3 <= t <= BURST_STOP]
     figures["burst"] = {
-        "top_v": (clip, 1e-3),
-        "bottom_v": (-clip, 1e-3),
+        "top_v": (max(inside) / 2, 1e-3),
+        "bottom_v": (min(inside) / 2, 1e-3),
         "recover_us": (recovery(times, outputs, BURST_STOP), 2.0),
         "final_mv": (outputs[-1] * 1e3, 0.02),
     }
@@ -232,7 +233,7 @@ def expected_figures(chain):
     amplitude = (max(window) - min(window)) / 2
     figures["ping"] = {
         "ping_gain_db": (20 * math.log10(amplitude / ECHO_V), 0.1),
-        "tx_top_v": (2 * clip, 2e-3),
+        "tx_top_v": (max(inside), 2e-3),
         "source_top_mv": (ECHO_V * 1e3, 0.005),
     }
     figures["blocks"] = {name: figures[deck][name] for deck, names in
@@ -250,7 +251,8 @@ MUTANTS = {
     "input pole x2": ("`M_TWO_PI * (fin)", "`M_PI * (fin)"),
     "tau x2": ("ddt((cs) * V(state))", "ddt(2 * (cs) * V(state))"),
     "leak x2": ("V(state) / (rleak)", "2 * V(state) / (rleak)"),
-    "clip x2": ("(clip) * tanh(V(amp)", "2 * (clip) * tanh(V(amp)"),
+    "clip x2": ("(4 * (clip) * (clip))", "((clip) * (clip))"),
+    "knee ignored": ("1 / (knee)))", "0.5))"),
     "white noise x2": ("white_noise(white,", "white_noise(2 * (white),"),
     "offset sign": ("(V(pole) + (vos)", "(V(pole) - (vos)"),
     "servo offset sign": ("V(sensep, sensen) - (vsos)", "V(sensep, sensen) + (vsos)"),

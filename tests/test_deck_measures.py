@@ -49,7 +49,7 @@ def test_thd_of_known_harmonics(tmp_path, second, third, expected):
 @pytest.mark.parametrize("start, expected_ms", [(0.3, 1.5 - 0.5 * 0.05 / 0.3), (-0.3, 1.5 - 0.5 * 0.05 / 0.3)])
 def test_last_time_outside_50_mv(tmp_path, bench, start, expected_ms):
     # a step of either sign that ramps to zero between 1 and 1.5 ms
-    circuit = [f"VP outp 0 pwl(0 {start} 1m {start} 1.5m 0 4m 0)", "VN outn 0 0"]
+    circuit = [f"VP outp 0 pwl(0 {start} 1m {start} 1.5m 0 4m 0)", "VN outn 0 0", "VDD vdd 0 1.2"]
     lines = block(bench, "let vd = v(outp) - v(outn)", "end", 2)
     last = next(line for line in (BENCHES / bench).read_text().splitlines()
                 if re.match(r"\s*let (settle_ms|recover_us) = ", line))
@@ -61,7 +61,7 @@ def test_last_time_outside_50_mv(tmp_path, bench, start, expected_ms):
 
 
 def test_settled_signal_reads_from_the_start(tmp_path):
-    circuit = ["VP outp 0 0.01", "VN outn 0 0"]
+    circuit = ["VP outp 0 0.01", "VN outn 0 0", "VDD vdd 0 1.2"]
     lines = block("wake.sp", "let vd = v(outp) - v(outn)", "end", 2)
     figures = run(tmp_path, circuit, ["tran 1u 4m 0 1u", *lines, "let settle_ms = time[index] * 1000",
                                       'echo "figure = $&settle_ms"'])

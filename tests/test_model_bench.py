@@ -129,3 +129,33 @@ def test_white_and_flicker_of_a_known_density():
     assert white == 0 and flicker / 40e3 == pytest.approx(1e-15)
     with pytest.raises(model.ModelError):
         model.white_and_flicker(-1e-18, 1e-15)
+
+
+def sampled(signal, stop, count):
+    """A record on uneven times, denser in its second half, as ngspice's time steps are."""
+    times = [stop * (index / count) ** 0.8 for index in range(count + 1)]
+    return times, [signal(t) for t in times]
+
+
+def test_harmonics_of_a_known_record():
+    def signal(t):
+        phase = 2 * math.pi * 40e3 * t
+        return 0.02 + 0.5 * math.sin(phase) + 5e-3 * math.sin(3 * phase + 0.4) + 1e-3 * math.cos(2 * phase)
+    times, values = sampled(signal, 1e-3, 40000)
+    amplitudes = model.harmonics(times, values, 40e3, 10)
+    assert amplitudes[1] == pytest.approx(0.5, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(1e-3, rel=1e-2)
+    assert amplitudes[3] == pytest.approx(5e-3, rel=1e-2)
+    assert amplitudes[5] < 1e-5
+    expected = 10 * math.log10((1e-3 ** 2 + 5e-3 ** 2) / 0.5 ** 2)
+    assert model.thd_db(amplitudes) == pytest.approx(expected, abs=0.05)
+
+
+def test_harmonics_fail_on_a_short_or_garbled_record():
+    times, values = sampled(lambda t: math.sin(2 * math.pi * 40e3 * t), 0.1e-3, 1000)
+    with pytest.raises(model.ModelError):
+        model.harmonics(times, values, 40e3, 10)
+    times, values = sampled(lambda t: math.sin(2 * math.pi * 40e3 * t), 1e-3, 4000)
+    times[2000], times[2001] = times[2001], times[2000]
+    with pytest.raises(model.ModelError):
+        model.harmonics(times, values, 40e3, 10)

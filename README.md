@@ -182,6 +182,19 @@ the layout, and `signoff run` on every configuration in `signoff/`):
 `make chain CORNER=ss_cold` runs another corner, and `make bench BENCH=loops
 CORNER=ff_hot` one bench.
 
+After `make test`, make the model's long records at tt from the parameters that
+the run fitted, and the datasheet (doc/datasheet.rst and doc/datasheet/) from the
+same run and records, naming the run in its text:
+
+    make records
+    make datasheet RUN_LABEL="make test at commit abc1234"
+
+`RUN=path` takes another run's signoff folder (the build/signoff of a clone).
+
+## Not in this release
+
+Programmable gain steps and a second receive band are later work.
+
 ## Contents
 
 | Path | Contents |
@@ -193,6 +206,8 @@ CORNER=ff_hot` one bench.
 | tools/gmid.py | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept from the kit at every corner into build/gmid/ |
 | tools/mismatch.py, tools/crossings.py | the mismatch and crossings runs outside CI, with their summaries |
 | tools/results_table.py | the results table above, from a run's values.csv files |
+| tools/model_records.py | the model's long records at one corner, from a run's fitted parameters |
+| tools/datasheet.py | the datasheet and its figures, from one run and the model's records |
 | signoff/ | the locked limits, the configuration, and the pending list |
 | tests/ | unit tests of the scripts, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the model's reference |
+| doc/ | the datasheet, the design review table, the design notes and the model's reference |
