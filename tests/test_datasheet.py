@@ -35,6 +35,16 @@ def test_samples_give_their_median():
         datasheet.summary(WINDOW, [("tt sample 1", 1.0, "dB")])
 
 
+def test_met_at_every_corner_or_sample():
+    assert datasheet.met(WINDOW, corners((60.0, 59.2, 60.9, 59.8)))
+    assert not datasheet.met(WINDOW, corners((60.0, 59.2, 61.6, 59.8)))
+    assert not datasheet.met(WINDOW, corners((58.4, 59.2, 60.0, 59.8)))
+    found = [(f"tt sample {n}", value, "mV") for n, value in enumerate((3.0, 12.5), 1)]
+    assert datasheet.met(SAMPLES, found + [("tt", 30.0, "mV")])
+    assert not datasheet.met(SAMPLES, found + [("tt sample 3", 25.5, "mV")])
+    assert not datasheet.met(SAMPLES, [("tt", 1.0, "mV")])
+
+
 def test_single_loop_capacitance():
     tau_ms, per_side = datasheet.single_loop(60.0, 0.05, 1.0, 10.0)
     assert tau_ms == pytest.approx(50 / (2 * math.pi * 1e3) * 1e3, rel=1e-9)
@@ -124,7 +134,7 @@ def test_build_from_a_small_run(tmp_path):
         "gain.png", "noise_offset.png", "ping.png", "transients.png"]
     assert "a test run" in text
     gain = next(line for line in text.splitlines() if line.startswith("gain "))
-    assert "60 " in gain and "60.3" in gain and "extracted, 4 corners" in gain
+    assert "60 " in gain and "60.3" in gain and "extracted, 4 corners" in gain and gain.rstrip().endswith("yes")
     mismatch = next(line for line in text.splitlines() if line.startswith("offset_pos_mismatch "))
     assert "0.3333" in mismatch and "10 " in mismatch and "30 samples" in mismatch
     # 1000 times stage 1's Rf / Rinj over its 20 dB, over 2 pi 2.5 kHz and 14 MOhm

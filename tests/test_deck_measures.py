@@ -66,3 +66,15 @@ def test_settled_signal_reads_from_the_start(tmp_path):
     figures = run(tmp_path, circuit, ["tran 1u 4m 0 1u", *lines, "let settle_ms = time[index] * 1000",
                                       'echo "figure = $&settle_ms"'])
     assert figures["figure"] == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.02, -0.02])
+def test_echo_gain_over_the_last_cycles(tmp_path, offset):
+    # 0.3 V of differential amplitude over the last five cycles, 0.6 V before them, and an output offset
+    circuit = [
+        f"BP outp 0 v = 0.6 + {offset / 2} + (time < 2.97m ? 0.3 : 0.15) * sin(2 * pi * 40k * time)",
+        f"BN outn 0 v = 0.6 - {offset / 2} - (time < 2.97m ? 0.3 : 0.15) * sin(2 * pi * 40k * time)",
+    ]
+    control = block("echo.sp", "tran 0.1u", 'echo "gain_db')
+    figures = run(tmp_path, circuit, control)
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.02)

@@ -31,7 +31,7 @@ FIGURE_SIZE = (6.4, 3.0)
 PORTS = (
     ("INP, INN", "input", "transducer terminals, DC-coupled; the source floats in common mode"),
     ("OUTP, OUTN", "output", "differential output to the ADC, 2 pF per side"),
-    ("VCM", "output", "half the supply from the bias block; high impedance, for a filter capacitor only"),
+    ("VCM", "output", "common-mode reference, half the supply from the bias block's divider"),
     ("VDD", "supply", "1.08 to 1.32 V"),
     ("VSS", "ground", ""),
 )
@@ -108,6 +108,13 @@ def summary(spec, found):
     if not numbers:
         raise DatasheetError(f"{spec['name']} has no corner")
     return min(numbers.values()), numbers.get("tt"), max(numbers.values()), len(numbers)
+
+
+def met(spec, found):
+    """Whether every figure of a row (every corner, or every sample) is within its limit."""
+    numbers = [value for where, value, _ in found if ("sample" in where) == bool(spec.get("samples"))]
+    return bool(numbers) and all(spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+                                 for value in numbers)
 
 
 def tag(spec):
@@ -244,13 +251,13 @@ def characteristics(rows, values):
     for name, spec in rows.items():
         found = values.get(name)
         if not found:
-            lines.append((name, spec.get("about", ""), results_table.limit_text(spec), "no figure", "", "",
-                          spec.get("unit", ""), tag(spec)))
+            lines.append((name, results_table.limit_text(spec), "no figure", "", "", spec.get("unit", ""), tag(spec),
+                          "no"))
             continue
         least, typical, greatest, count = summary(spec, found)
         where = f"{count} samples" if spec.get("samples") else f"{count} corners"
-        lines.append((name, spec.get("about", ""), results_table.limit_text(spec), cell(least), cell(typical),
-                      cell(greatest), found[0][2], f"{tag(spec)}, {where}"))
+        lines.append((name, results_table.limit_text(spec), cell(least), cell(typical), cell(greatest), found[0][2],
+                      f"{tag(spec)}, {where}", "yes" if met(spec, found) else "no"))
     return lines
 
 
@@ -349,7 +356,13 @@ Electrical characteristics
 Least, typical (tt) and greatest figure of every row over the four corners, or over the 30 mismatch
 samples at tt (typical there is their median), from {args.label}.
 
-{table(("Row", "Figure", "Limit", "Least", "Typical", "Greatest", "Unit", "Netlist"), characteristics(rows, values))}
+{table(("Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Netlist", "Met"), characteristics(rows, values))}
+
+A row that is not met stands on the pending list (signoff/pending) with its reason.
+
+The rows measure:
+
+{chr(10).join(f"{name}{chr(10)}   {spec.get('about', spec['figure'])} ({spec['figure']})" for name, spec in rows.items())}
 
 Typical curves
 --------------

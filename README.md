@@ -157,10 +157,11 @@ The tt run is in CI (rows offset_pos_mismatch, offset_neg_mismatch and
 common_mode_mismatch above).
 
 Bursts of 0.3 and 1 V at the source, three and ten times the burst row's, at
-ff_hot (`make overload` at commit 8bf9425, extracted stage 1 in the chain): the
+ff_hot (`make overload` at commit d54eaf5, extracted stage 1 in the chain): the
 chain came back within 50 mV of its final output 351 and 661 us after the burst
-(burst row's measure). The bench prints no state line, so the record does not
-show whether that final output is the operating state.
+(burst row's measure), and the state line read the bias on, every stage's
+output common mode within 4 mV of VCM and the output within 7 mV of zero, so the
+chain ended in its operating state after both.
 
 ## Use
 
