@@ -393,3 +393,47 @@ transistors at 1 Vpp: a tanh bends from the origin, while the op-amps stay linea
 until close to their swing. The clip now has a knee, and the model bench fits it
 to the THD of a 0.515 mV tone that it runs through the transistor chain after
 the burst.
+
+Start-up of stage 1: wind-up of the CMFB low-pass
+-------------------------------------------------
+
+The hold bench on the schematic of stage 1 read 83 crossings at tt (all at the
+0.75 V step) and 292 at ff_hot (0.6 and 0.65 V). The waveform at 0.75 V gives the
+cause. While the stage rests low, the CMFB mirror's low-pass node (cmhold) winds
+up from 0.41 to 0.51 V in about 4 us, until the tail share it sets lets the
+pull-up tip the stage up. The outputs overshoot to about the supply, the detector
+releases, the lagging cmhold then cuts the tail, and the outputs fall back through
+VCM into the latched state, since the inputs follow them through Rf. The stage
+falls back from its start-up overshoot. It does not lack an operating point: on a
+slow falling supply it holds down to 0.63 V at tt, 0.72 V at ss_cold, 0.67 V at
+ss_hot and 0.53 V at ff_hot.
+
+These did not work, each on the hold bench (schematic):
+
+- A slow release alone, with the 200 kOhm pull-up: toggles at 0.74 to 0.75 V at
+  tt, and stage 2 toggled 8 to 12 times a step from 0.76 to 0.80 V, because the
+  weak pull-up does not hold the pair through the CMFB's undershoot.
+- A supply gate alone: with the pull-up held off for the whole wind-up and then
+  let go, the first lift still failed up to 0.82 V at tt, 0.90 V at ss_hot and
+  0.94 V at ss_cold, so a gate would need more than 0.95 V at ss_cold.
+- 100 kOhm with a slow release and no gate: the relaxation moved down next to the
+  static hold level (0.65 to 0.67 V at tt, 0.55 to 0.65 V at ff_hot).
+- A PMOS comparator as the gate, overriding detect: soft at ff_hot, it leaked into
+  detect and the stage fell back at 0.90 V.
+- Hysteresis in the gate fed back from the pull-up node: the gate lagged the
+  supply ramp and latched open from the start (toggles at 0.61 to 0.65 V at
+  ff_hot).
+
+A start-up with both has been simulated on the schematic only. It is not yet in
+cells/opamp_ln.spice nor in the drawn stage 1, so the chain's rows still run the
+old one. A supply gate (XMGA, an NMOS on VCM against 0.1 uA from
+XMGP) feeds the pull-up through XMGT only above 0.79 V at tt, 0.86 V at ss_cold,
+0.91 V at ss_hot and 0.76 V at ff_hot, where the stage holds itself with 0.13 to
+0.23 V of margin, and the gate depends only on the supply and the bias, so it
+closes no loop. XMDL limits the current that raises detect to 14 to 32 nA into
+XCD (0.49 pF), which keeps the pull-up on for tens of microseconds, longer than
+the wound-up CMFB needs to settle, and the pull-up resistors are 100 kOhm so the
+pair stays on through the undershoot. On the schematic the hold bench read no
+crossing at tt, ss_cold, ss_hot and ff_hot, and on the 10 ms ramp stage 1
+released once (at 0.80 V at tt and 0.87 V at ss_cold), while stages 2 and 3
+still engaged and released once or twice more within 30 us as stage 1 came up.

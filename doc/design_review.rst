@@ -122,7 +122,10 @@ no limit was eased.
        the pull-up is fed from 200 kOhm of rppd, so it lifts the summing nodes
        to about 0.4 of the supply, and the switches are 1u/2u. Open: stage 1
        still toggles for about five cycles near 0.84 V on a 10 ms ramp at
-       ss_cold.
+       ss_cold. The cause (stage 1's CMFB low-pass winds up while the stage
+       rests low) and a start-up with a supply gate and a slow release, which
+       reads no toggle at the four corners on the schematic but is not drawn
+       yet, are in the design notes.
      - the project's rows ``startup_held_supply`` (hold bench: no toggle at
        ss_cold, 69 at tt at 0.75 V, open) and ``wake_long_ramp`` (10 ms ramp); the ramp's toggles are
        on the pending list as ``startup_monotonic``

@@ -255,7 +255,7 @@ def characteristics(rows, values):
                           "no"))
             continue
         least, typical, greatest, count = summary(spec, found)
-        where = f"{count} samples" if spec.get("samples") else f"{count} corners"
+        where = f"{count} samples" if spec.get("samples") else f"{count} corners" if count > 1 else "one corner"
         lines.append((name, results_table.limit_text(spec), cell(least), cell(typical), cell(greatest), found[0][2],
                       f"{tag(spec)}, {where}", "yes" if met(spec, found) else "no"))
     return lines
@@ -291,7 +291,8 @@ def write(args):
     single_text = textwrap.fill(
         f"One servo around the whole 60 dB, sensing the chain's output and injecting into stage 1 as servo 1 "
         f"does, would see a loop gain of the chain's gain times servo 1's injection, {10 ** (gain_db / 20):.4g} "
-        f"times {injection:.4g} (stage 1's Rf over Rinj, {ratio:.4g}, over its gain of {stage_gain:.4g}), or "
+        f"times {injection:.4g} (stage 1's Rf over Rinj, {ratio:.4g}, over stage 1's gain from the source, "
+        f"{stage_gain:.4g}, as the chain's gain is taken from the source too), or "
         f"{loop:.4g}. For the chain's high-pass corner of {corner_khz:.4g} kHz its integrator needs a time "
         f"constant of {loop:.4g} / (2 pi {corner_khz:.4g} kHz) = {tau_ms:.4g} ms. With servo 1's active "
         f"resistance of {resistance:.4g} MOhm that is {per_side:.4g} pF a side, {2 * per_side:.4g} pF for the "

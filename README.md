@@ -28,23 +28,17 @@ its extracted netlist, with the bias, stages 2 and 3 and their servos from their
 schematics (the Netlist column). The servo block bench and the bias start-up are
 from the schematic alone, and the model rows from the Verilog-A model whose
 parameters the model bench fits to the transistor chain at the same corner. The
-table comes from one run: `.ci/run` in a fresh clone of commit ca3b13b with an
-empty HOME on 8 cores. It was made by `tools/results_table.py` from that run's
-build/signoff/stage1/spec/values.csv and build/signoff/tacit_servo/spec/values.csv,
-and gives the worst figure of each row at each corner (of the 30 mismatch samples
-at tt for the rows that have them). In that run `signoff run signoff/stage1.toml`
-ended `SIGNOFF PASS`, and `signoff run signoff/tacit_servo.toml` met every row but
-the two on the pending list, caught three of its four planted faults, and ended
-`SIGNOFF FAIL` after 79 min: the offset bench on the chain of the bias fault had
-not finished at ss_cold after 30 minutes, while its other three corners read the
-chain as dead. The offset bench now reads its state check on the power-up's last
-point first, and a chain that powers up dead reads as the whole supply with no
-Newton step (design note on the operating point). That change was checked with
-the fault's offset runs at tt and ss_cold (1200 and 1080 mV, 57 s) and the offset
-bench at tt and ss_cold and over its 30 samples at tt (figures as in the table),
-and then by `.ci/run` in a fresh clone of commit ae8a3f1 with an empty HOME: 57 min
-on 8 cores, `SIGNOFF PASS` for stage 1, `SIGNOFF OPEN` for the chain with only the
-two pending rows failing, all four planted faults caught, exit 0. The
+table comes from one run: `.ci/run` in a fresh clone of commit e361e3c with an
+empty HOME on 8 cores, on 2026-12-23. It was made by `tools/results_table.py` from
+that run's build/signoff/stage1/spec/values.csv and
+build/signoff/tacit_servo/spec/values.csv, and gives the worst figure of each row
+at each corner (of the 30 mismatch samples at tt for the rows that have them).
+In that run `signoff run signoff/stage1.toml` ended `SIGNOFF PASS`, and
+`signoff run signoff/tacit_servo.toml` met 38 of its 40 rows (the two others are
+on the pending list) in 60 min of simulation, caught all four planted faults (in 17 min), and
+ended `SIGNOFF OPEN` with exit 0. The whole `.ci/run` took 78 min, while up to
+two other simulations shared the machine in its first hour. The datasheet
+(doc/datasheet.rst) is generated from the same run. The
 transducer is modelled at resonance as 1 kOhm in two 500 Ohm halves with 1 nF
 across the inputs, driven from a floating source, and the output is loaded by
 2 pF per side.
@@ -85,7 +79,7 @@ across the inputs, driven from a floating source, and the output is loaded by
 | bias_start_fast | startup.fast_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
 | bias_start_slow | startup.slow_us (us) | at most 50 | schematic (bias) | 0 | 0 | 0 | 0 |
 | model_highpass | model.hp_error_pct (%) | at most 15 | model, fitted to the extracted stage 1 in the chain | 0.0362 | 0.0903 | 0.0897 | 0.00193 |
-| model_ping_train | model.ping_gain_db (dB) | 58.5 to 61.5 | model, fitted to the extracted stage 1 in the chain | 59.72 | 59.68 | 59.63 | 59.62 |
+| model_ping_train | model.ping_gain_db (dB) | 58.5 to 61.5 | model, fitted to the extracted stage 1 in the chain | 59.92 | 59.97 | 59.87 | 59.78 |
 | thd | thd.thd_db (dB) | at most -46 (stretch) | extracted stage 1 in the chain | -57.63 | -57.57 | -58.8 | -55.88 |
 | burst_recovery | burst.recover_us (us) | at most 200 (stretch) | extracted stage 1 in the chain | 42.09 | 131.9 | 53.81 | 180.6 |
 | common_mode | offset.cm_mv (mV) | at most 15 | extracted stage 1 in the chain | 1.96 | 3.19 | 2.577 | 3.401 |
@@ -104,8 +98,10 @@ held at steps from 0.6 to 0.8 V at tt, ss_hot and ff_hot) and
 servo_resistor_linearity (the active resistor loses 23.2% of its conductance at
 ss_cold). Beside its two rows the model bench printed, in the same run, the
 model's noise at 40 kHz equal to the transistors' at every corner (40.12, 38.67,
-47.0 and 42.04 nV/rtHz) and output offsets with 10 mV at the source within 3 uV
-of theirs (0.5682 against 0.5668 mV at tt). The plan's own targets (servo DC loop
+47.0 and 42.04 nV/rtHz), output offsets with 10 mV at the source within 3 uV
+of theirs (0.5683 against 0.5668 mV at tt), and the THD of the thd bench's tone
+equal to the transistors' (-57.40, -57.55, -58.90 and -55.73 dB), to which it
+fits the knee of its clip (5.9, 6.8, 6.2 and 4.9). The plan's own targets (servo DC loop
 gain and loaded op-amp gain) are printed by the loops bench and are not rows of
 the specification. Parts of the specification not built yet are listed with their
 reasons in `signoff/pending`.
@@ -162,6 +158,17 @@ chain came back within 50 mV of its final output 351 and 661 us after the burst
 (burst row's measure), and the state line read the bias on, every stage's
 output common mode within 4 mV of VCM and the output within 7 mV of zero, so the
 chain ended in its operating state after both.
+
+The model's long records at tt (`make records` on the parameters that the model
+bench fitted in the CI run of commit e361e3c; behavioural model, not
+transistors) are in the datasheet's section on them. The model recovers from
+bursts of 0.01 to 1 V at the source in 43 to 65 us (42.6 us at the burst row's
+100 mV, against the transistors' 41.9 us), and its THD is -57.8 dB at 0.99 Vpp,
+-48.3 dB at 1.38 Vpp and -32.3 dB at 1.90 Vpp. Below 1 Vpp its THD stays near
+-59 dB, set by the servos' tanh at 40 kHz rather than by the clip, and the
+transistors were compared with it at 1 Vpp only. A 0.3 mV echo held for 20 ms
+gives its third harmonic 59.7 dB under the fundamental and every other harmonic
+more than 73 dB under it.
 
 ## Use
 
