@@ -437,3 +437,34 @@ pair stays on through the undershoot. On the schematic the hold bench read no
 crossing at tt, ss_cold, ss_hot and ff_hot, and on the 10 ms ramp stage 1
 released once (at 0.80 V at tt and 0.87 V at ss_cold), while stages 2 and 3
 still engaged and released once or twice more within 30 us as stage 1 came up.
+
+Drawn into a trial layout of stage 1 (the same cell, its new devices placed in
+free ends of the rows, stage 1's own sign-off passing, CMFB margin 47.2 deg at
+ff_hot and 51.7 deg at ss_cold), the hold bench read no crossing at ss_cold,
+ss_hot and ff_hot, but 20 in each of stages 2 and 3 at tt at the 0.8 V step. The
+gate has armed there (0.79 V at tt) before the drawn stage 1 can hold itself:
+with its pull-up on, its outputs swing between 0.03 and 0.76 V every 9.5 us and
+its detector stays under 0.19 V. The schematic holds at 0.8 V, and so does the
+extracted stage without the wiring capacitance of the op-amp's inner nets. On
+the 10 ms ramp at tt the wake_long bench did not finish within its 60 minutes,
+while at ff_hot the chain had settled when the ramp ended. The
+gate's threshold at tt needs more margin over the drawn stage's hold level
+before the circuit can replace the present start-up.
+
+A fresh review of the schematic circuit found it not monotonic. In a band of 2 to
+16 mV of held supply at the gate's threshold (0.786 to 0.7925 V at tt, 0.856 to
+0.858 V at ss_cold, 0.904 to 0.906 V at ss_hot, 0.758 V at ff_hot, and similar
+bands at every crossing run) the whole chain relaxation-oscillates with a period
+of 6.5 to 26 us: near its threshold the gate feeds the pull-up only in part,
+stage 1 falls back with its pull-up still on, and the gate moves with the stage
+through biasp, which XMGP shares with the loads, so it closes a loop after all.
+In one of four mismatch samples at tt the band reached from 0.802 V to at least
+0.86 V. The hold bench did not see it: stage 1's detector stays low throughout
+and the detectors of stages 2 and 3 rest above half the supply at ss_hot and
+ff_hot, so no detector crosses half the supply, and its 50 mV steps miss bands
+this narrow. Leakage into the summing nodes in operation was at most 0.145 nA,
+and 10 us, 100 us and 1 ms ramps and supply dips all ended in the operating
+state. A gate that does not share biasp, with hysteresis that the stage cannot
+move, and a hold bench that also counts the stages' output common mode crossing
+VCM in fine steps around the threshold, are the next steps.
+

@@ -125,7 +125,11 @@ no limit was eased.
        ss_cold. The cause (stage 1's CMFB low-pass winds up while the stage
        rests low) and a start-up with a supply gate and a slow release, which
        reads no toggle at the four corners on the schematic but is not drawn
-       yet, are in the design notes.
+       yet, are in the design notes. A fresh review of that circuit found the
+       chain oscillating in a band of held supply 2 to 16 mV wide at the gate's
+       threshold at every corner and crossing run (high), and the hold bench
+       blind to it, because it counts only detector crossings of half the
+       supply in 50 mV steps (medium); both are open.
      - the project's rows ``startup_held_supply`` (hold bench: no toggle at
        ss_cold, 69 at tt at 0.75 V, open) and ``wake_long_ramp`` (10 ms ramp); the ramp's toggles are
        on the pending list as ``startup_monotonic``
