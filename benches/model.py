@@ -347,7 +347,6 @@ def parameters(runs, ratios, temperature):
     white, flicker = white_and_flicker(at_40k, at_10k)
 
     # swing of each stage in the burst, and the knee from the tone's distortion
-    times = [row[0] for row in runs["burst"]]
     inside = [row[1] for row in runs["burst"] if BURST_START <= row[0] <= BURST_STOP]
     if not inside:
         raise ModelError("the burst record misses the burst")
@@ -406,15 +405,16 @@ def model_recovery(folder, osdi, stages, vlin, supply):
     return recovery([row[0] for row in rows], [row[1][0] for row in rows], BURST_STOP - 2e-3)
 
 
-def model_tone(folder, osdi, stages, supply, temperature):
-    """Harmonics of the model's output for the transistors' tone, over the last cycles of 0.5 ms."""
+def model_tone(folder, osdi, stages, supply, temperature=None, amplitude=TONE_V, stop=0.5e-3, cycles=TONE_CYCLES):
+    """Harmonics of the model's output for a tone at the source, over the last cycles of the record."""
+    temperature_line = [f".temp {temperature}"] if temperature is not None else []
     simulate(folder, "model_tone", model_deck(
-        "model: tone near full swing", osdi, stages,
-        [f".param vdd={supply}", f".temp {temperature}", f"VS a b dc 0 sin(0 {TONE_V} 40k 0)"],
-        ["save outp outn", "tran 0.1u 0.5m 0 0.25u", "let v3 = v(outp) - v(outn)", "wrdata model_tone.dat v3",
+        "model: tone", osdi, stages,
+        [f".param vdd={supply}", *temperature_line, f"VS a b dc 0 sin(0 {amplitude} 40k 0)"],
+        ["save outp outn", f"tran 0.1u {stop:.6g} 0 0.25u", "let v3 = v(outp) - v(outn)", "wrdata model_tone.dat v3",
          "quit 0"]))
     rows = read_columns(folder / "model_tone.dat", 1)
-    return harmonics([row[0] for row in rows], [row[1][0] for row in rows], SIGNAL_HZ, TONE_CYCLES)
+    return harmonics([row[0] for row in rows], [row[1][0] for row in rows], SIGNAL_HZ, cycles)
 
 
 def ping_sources():
@@ -454,7 +454,7 @@ def model_figures(folder, osdi, stages, supply, temperature):
          "let gain = 20 * log10((top - bottom) / 2 / 0.3m)", 'echo "ping_gain = $&gain"', "quit 0"]))
     ping = printed((folder / "model_ping.log").read_text(), "ping_gain")
     tone = model_tone(folder, osdi, stages, supply, temperature)
-    return {"tone": tone,"low": low, "noise_40k": printed(output, "noise_40k"), "out_pos": printed(output, "out_pos"),
+    return {"tone": tone, "low": low, "noise_40k": printed(output, "noise_40k"), "out_pos": printed(output, "out_pos"),
             "out_neg": printed(output, "out_neg"), "ping": ping}
 
 

@@ -3,7 +3,6 @@
 model's records at tt."""
 
 import argparse
-import csv
 import math
 import re
 import statistics

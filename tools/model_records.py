@@ -64,16 +64,6 @@ def run_burst(folder, osdi, stages, supply, amplitude):
     return rows, model.recovery([row[0] for row in rows], [row[1][0] for row in rows], 0.6e-3)
 
 
-def run_tone(folder, osdi, stages, supply, amplitude, stop, cycles):
-    model.simulate(folder, "record_tone", model.model_deck(
-        "model record: tone", osdi, stages,
-        [f".param vdd={supply}", f"VS a b dc 0 sin(0 {amplitude} 40k 0)"],
-        ["save outp outn", f"tran 0.1u {stop} 0 0.25u", "let v3 = v(outp) - v(outn)", "wrdata record_tone.dat v3",
-         "quit 0"]))
-    rows = model.read_columns(folder / "record_tone.dat", 1)
-    return model.harmonics([row[0] for row in rows], [row[1][0] for row in rows], model.SIGNAL_HZ, cycles)
-
-
 def run_ping(folder, osdi, stages, supply):
     end = (model.PING_COUNT - 1) * model.PING_PERIOD + model.ECHO_DELAY + model.ECHO_LENGTH
     model.simulate(folder, "record_ping", model.model_deck(
@@ -120,12 +110,13 @@ def main(argv=None):
     lines += ["", "| Tone at the source (mV) | Output (Vpp) | THD (dB) |", "|---|---|---|"]
     tones = []
     for millivolts in TONES_MV:
-        amplitudes = run_tone(folder, osdi, stages, supply, millivolts * 1e-3, 0.5e-3, 10)
+        amplitudes = model.model_tone(folder, osdi, stages, supply, amplitude=millivolts * 1e-3)
         tones.append((millivolts, 2 * amplitudes[1], model.thd_db(amplitudes)))
         lines.append(f"| {millivolts:g} | {2 * amplitudes[1]:.3f} | {model.thd_db(amplitudes):.1f} |")
     write_csv(folder / "thd.csv", ("tone_mv", "output_vpp", "thd_db"), tones)
 
-    amplitudes = run_tone(folder, osdi, stages, supply, model.ECHO_V, LONG_ECHO_S, 400)
+    amplitudes = model.model_tone(folder, osdi, stages, supply, amplitude=model.ECHO_V, stop=LONG_ECHO_S,
+                                  cycles=400)
     lines += ["", "| Long echo, 0.3 mV for 20 ms | Amplitude (V) | Against the fundamental (dB) |", "|---|---|---|"]
     spectrum = []
     for order in (1, *model.HARMONICS):
