@@ -163,7 +163,8 @@ The model's long records at tt (`make records` on the parameters that the model
 bench fitted in the CI run of commit e361e3c; behavioural model, not
 transistors) are in the datasheet's section on them. The model recovers from
 bursts of 0.01 to 1 V at the source in 43 to 65 us (42.6 us at the burst row's
-100 mV, against the transistors' 41.9 us), and its THD is -57.8 dB at 0.99 Vpp,
+100 mV, against the transistors' 41.9 us; the 1 V figure moved to 59.5 us when
+the burst's edges were shifted by 2e-16 s, so it holds to about 5 us), and its THD is -57.8 dB at 0.99 Vpp,
 -48.3 dB at 1.38 Vpp and -32.3 dB at 1.90 Vpp. Below 1 Vpp its THD stays near
 -59 dB, set by the servos' tanh at 40 kHz rather than by the clip, and the
 transistors were compared with it at 1 Vpp only. A 0.3 mV echo held for 20 ms
