@@ -27,6 +27,10 @@ CORNERS = results_table.CORNERS
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 FIGURE_SIZE = (6.4, 3.0)
 
+# the burst bench puts no DC at the source, and the row fails with the transducer's offset
+NO_DC_ONLY = {"burst_recovery": "with no DC at the source; with +10 mV at the source it fails at ff_hot, "
+                                "and with -10 mV at ss_cold"}
+
 PORTS = (
     ("INP, INN", "input", "transducer terminals, DC-coupled; the source floats in common mode"),
     ("OUTP, OUTN", "output", "differential output to the ADC, 2 pF per side"),
@@ -255,9 +259,17 @@ def characteristics(rows, values):
             continue
         least, typical, greatest, count = summary(spec, found)
         where = f"{count} samples" if spec.get("samples") else f"{count} corners" if count > 1 else "one corner"
+        verdict = "yes" if met(spec, found) else "no"
+        if verdict == "yes" and name in NO_DC_ONLY:
+            verdict = "no DC only"
         lines.append((name, results_table.limit_text(spec), cell(least), cell(typical), cell(greatest), found[0][2],
-                      f"{tag(spec)}, {where}", "yes" if met(spec, found) else "no"))
+                      f"{tag(spec)}, {where}", verdict))
     return lines
+
+
+def about(name, spec):
+    text = spec.get("about", spec["figure"])
+    return f"{text}, {NO_DC_ONLY[name]}" if name in NO_DC_ONLY else text
 
 
 def write(args):
@@ -326,7 +338,7 @@ Features
 - output offset within 25 mV with 10 mV of offset at the source, over mismatch
 - under 100 uW from 1.08 to 1.32 V and -20 to 85 C
 - 30 pF or less of cap_cmim in the three servos
-- recovers from a 100 mV transmit burst in time for the echo
+- recovers from a 100 mV transmit burst within 200 us when the source carries no offset
 
 Block diagram
 -------------
@@ -358,11 +370,12 @@ samples at tt (typical there is their median), from {args.label}.
 
 {table(("Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Netlist", "Met"), characteristics(rows, values))}
 
-A row that is not met stands on the pending list (signoff/pending) with its reason.
+A row that is not met stands on the pending list (signoff/pending) with its reason. A row marked
+"no DC only" is met with no DC at the source and fails with the +/-10 mV that the transducer can carry.
 
 The rows measure:
 
-{chr(10).join(f"{name}{chr(10)}   {spec.get('about', spec['figure'])} ({spec['figure']})" for name, spec in rows.items())}
+{chr(10).join(f"{name}{chr(10)}   {about(name, spec)} ({spec['figure']})" for name, spec in rows.items())}
 
 Typical curves
 --------------

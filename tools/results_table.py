@@ -13,6 +13,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ROW_FILES = ("signoff/stage1.limits.toml", "signoff/tacit_servo.limits.toml", "signoff/tacit_servo.toml")
 # benches that simulate blocks without the chain
 SCHEMATIC_ONLY = {"startup": "schematic (bias)", "servo_block": "schematic (bias, servos 1 and 3)"}
+# rows whose bench holds the source at no DC
+NO_DC = ("burst_recovery",)
 
 
 class TableError(RuntimeError):
@@ -99,6 +101,8 @@ def table(rows, values):
         found = values.get(name)
         unit = found[0][2] if found else spec.get("unit", "")
         figure = f"{spec['figure']} ({unit})" if unit else spec["figure"]
+        if name in NO_DC:
+            figure += ", no DC at the source"
         cells = []
         if spec.get("samples"):
             numbers = [number for where, number, _ in found or [] if "sample" in where]

@@ -81,7 +81,7 @@ across the inputs, driven from a floating source, and the output is loaded by
 | model_highpass | model.hp_error_pct (%) | at most 15 | model, fitted to the extracted stage 1 in the chain | 0.0362 | 0.0903 | 0.0897 | 0.00193 |
 | model_ping_train | model.ping_gain_db (dB) | 58.5 to 61.5 | model, fitted to the extracted stage 1 in the chain | 59.92 | 59.97 | 59.87 | 59.78 |
 | thd | thd.thd_db (dB) | at most -46 (stretch) | extracted stage 1 in the chain | -57.63 | -57.57 | -58.8 | -55.88 |
-| burst_recovery | burst.recover_us (us) | at most 200 (stretch) | extracted stage 1 in the chain | 42.09 | 131.9 | 53.81 | 180.6 |
+| burst_recovery | burst.recover_us (us), no DC at the source | at most 200 (stretch) | extracted stage 1 in the chain | 42.09 | 131.9 | 53.81 | 180.6 |
 | common_mode | offset.cm_mv (mV) | at most 15 | extracted stage 1 in the chain | 1.96 | 3.19 | 2.577 | 3.401 |
 | common_mode_mismatch | offset.cm_mv (mV), worst of 30 samples | at most 15, 30 samples | extracted stage 1 in the chain | 7.234 |  |  |  |
 | startup_held_supply | hold.toggles | at most 0 | extracted stage 1 in the chain | 69 | 0 | 100 | 247 |
@@ -96,7 +96,9 @@ not met and stand on the pending list with their analysis and three recorded
 attempts each: startup_held_supply (the start-up detectors toggle with the supply
 held at steps from 0.6 to 0.8 V at tt, ss_hot and ff_hot) and
 servo_resistor_linearity (the active resistor loses 23.2% of its conductance at
-ss_cold). Beside its two rows the model bench printed, in the same run, the
+ss_cold). The burst bench measured burst_recovery with no DC at the source, and
+the row holds only there: with +10 mV at the source it fails at ff_hot, and with
+-10 mV at ss_cold. Beside its two rows the model bench printed, in the same run, the
 model's noise at 40 kHz equal to the transistors' at every corner (40.12, 38.67,
 47.0 and 42.04 nV/rtHz), output offsets with 10 mV at the source within 3 uV
 of theirs (0.5683 against 0.5668 mV at tt), and the THD of the thd bench's tone
