@@ -4,7 +4,8 @@ ac response of the chain from the source voltage
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/tacit_servo.spice
 
-VDD vdd 0 {vdd}
+* the supply ramps from zero for the power-up
+VDD vdd 0 pwl(0 0 10u {vdd})
 VS a b dc 0 ac 1
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo
@@ -12,10 +13,21 @@ XLOAD outp outn adc_load
 
 .control
 set num_threads=1
-* Newton from zero finds the chain's dead state, so the operating point is the end of a
-* 4 ms power-up transient with a 10 us supply ramp. Steps of up to 4 us carry it through
-* start-up; the servos need the whole 4 ms to settle to a tenth of a millivolt.
-optran 0 0 0 4u 4m 10u
+* Newton from zero finds the chain's dead state, and ngspice's own transient operating
+* point (optran) stopped in its first steps on the chain with stage 1's sink mirrors. As
+* in the offset bench, the chain powers up for 4 ms in transient, which the servos need to
+* settle to a tenth of a millivolt, and the deck is read again (run.sp, as the simulation
+* folder holds it) with that end state as .nodeset and the supply held at its end value.
+save vdd
+tran 4u 4m 0 4u
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
+wrnodev powerup.ic
+shell sh -c "sed '/^.control/,/^.endc/d' run.sp | grep -v -x '.end' > operating.sp"
+shell sh -c "sed -n 's/^.ic /.nodeset /p' powerup.ic >> operating.sp"
+shell sh -c "echo .end >> operating.sp"
+source operating.sp
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 ac dec 50 10 10meg
 let gain = db(v(outp) - v(outn))
 let gain_db = -1

@@ -8,11 +8,13 @@ recovery of the chain after a 0.5 ms, 100 mV, 40 kHz burst at the source
 * the chain leaves its low state or comes out of overload; 1 takes shorter steps there.
 .option trtol=1
 .param burst=100m
+* differential DC at the source, there through the power-up and the burst
+.param offset=0
 * the chain powers up from zero supply and the burst starts at 2.1 ms, after the wake
 * bench's longest settle
 VDD vdd 0 pwl(0 0 10u {vdd})
 * the second sine starts 20 cycles later in antiphase, so the burst ends at a zero crossing
-VBURST a mid dc 0 sin(0 {burst} 40k 2.1m)
+VBURST a mid dc {offset} sin({offset} {burst} 40k 2.1m)
 VSTOP mid b dc 0 sin(0 {-burst} 40k 2.6m)
 XSRC a b inp inn transducer
 XDUT inp inn outp outn vcm vdd 0 tacit_servo

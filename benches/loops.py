@@ -357,17 +357,22 @@ def measure_lines(cells, loop, probes, files):
     return lines
 
 
-def deck_text(loops, cells, header, netlist, files, nodesets=None):
-    """The probed chain; without nodesets it finds the operating point, with them it measures every loop."""
+def deck_text(loops, cells, header, netlist, files, nodesets=None, stage="loops"):
+    """The probed chain at one stage of the run: the power-up transient (powerup), Newton from its end
+    state (operating), or every loop measured from the operating point (loops)."""
     copies, top, probes = probed_cells(cells, loops)
     hierarchy = hierarchy_text(Path(netlist).read_text())
-    if nodesets is None:
-        # the power-up operating point of the other benches
-        guesses = []
-        control = ["optran 0 0 0 4u 4m 10u", "op", "set filetype=ascii", "write operating.raw all"]
-    else:
+    supply = "VDD vdd 0 {vdd}"
+    guesses = [f".nodeset v({name})={value:.9g}" for name, value in (nodesets or {}).items()]
+    if stage == "powerup":
+        # as the other benches: Newton from zero finds the dead chain, and optran stopped in its
+        # first steps on the chain with stage 1's sink mirrors
+        supply = "VDD vdd 0 pwl(0 0 10u {vdd})"
+        control = ["save vdd", "tran 4u 4m 0 4u", "wrnodev powerup.ic"]
+    elif stage == "operating":
         # Newton from the power-up state settles the last of the servos exactly
-        guesses = [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
+        control = ["op", "set filetype=ascii", "write operating.raw all"]
+    else:
         control = []
         for loop in loops:
             control += measure_lines(cells, loop, probes[loop.name], files[loop.name])
@@ -378,7 +383,7 @@ def deck_text(loops, cells, header, netlist, files, nodesets=None):
         (ROOT / TRANSDUCER).read_text(),
         hierarchy,
         "\n".join("\n".join(body) for body in copies.values()),
-        "VDD vdd 0 {vdd}",
+        supply,
         "VS a b dc 0",
         "XSRC a b inp inn transducer",
         f"XDUT inp inn outp outn vcm vdd 0 {top}",
@@ -392,6 +397,31 @@ def deck_text(loops, cells, header, netlist, files, nodesets=None):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def read_initial_conditions(path):
+    """Node voltages from the .ic lines that ngspice's wrnodev writes, without branch currents."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no power-up state file {path}")
+    voltages = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise LoopError(f"{path}:{number}: not an .ic line")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: {match[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise LoopError(f"{path}:{number}: {match[1]} is not finite")
+        if "#" not in match[1]:
+            voltages[match[1]] = value
+    if not voltages:
+        raise LoopError(f"{path} holds no node voltage")
+    return voltages
 
 
 def read_operating_point(path):
@@ -531,9 +561,11 @@ def simulate(deck, text, folder):
 
 def run(loops, cells, header, netlist, folder):
     files = {loop.name: (f"{loop.name}_v.dat", f"{loop.name}_i.dat") for loop in loops}
-    for name in [*(name for pair in files.values() for name in pair), "operating.raw"]:
+    for name in [*(name for pair in files.values() for name in pair), "powerup.ic", "operating.raw"]:
         (folder / name).unlink(missing_ok=True)
-    simulate(folder / "operating.sp", deck_text(loops, cells, header, netlist, files), folder)
+    simulate(folder / "powerup.sp", deck_text(loops, cells, header, netlist, files, stage="powerup"), folder)
+    guesses = read_initial_conditions(folder / "powerup.ic")
+    simulate(folder / "operating.sp", deck_text(loops, cells, header, netlist, files, guesses, "operating"), folder)
     nodesets = read_operating_point(folder / "operating.raw")
     simulate(folder / "loops.sp", deck_text(loops, cells, header, netlist, files, nodesets), folder)
     return {loop.name: read_loop(loop, folder / files[loop.name][0], folder / files[loop.name][1]) for loop in loops}
@@ -543,14 +575,18 @@ def differential(net_p, net_n, instance, pin_p, pin_n):
     return (Side(net_p, ((instance, pin_p),)), Side(net_n, ((instance, pin_n),)))
 
 
-def stage_loops(number, instance):
+def stage_loops(number, instance, copies=()):
+    """The loops of one stage; copies are the second-stage devices beside XM6 and XM7 whose gates
+    sit on the first stage's outputs, (on firstn, on firstp)."""
     stage = (instance,)
     servo = (instance, "XSERVO")
+    on_firstn = (("XM6", 1), ("XRZP", 0)) + tuple((copy, 1) for copy in copies[:1])
+    on_firstp = (("XM7", 1), ("XRZN", 0)) + tuple((copy, 1) for copy in copies[1:])
     return (
         Loop(f"stage{number}_dm", stage, differential("SUMP", "SUMN", "XAMP", 0, 1),
              amplifier=("OUTP", "OUTN"), amplifier_name=f"stage{number}"),
-        Loop(f"stage{number}_cm", (instance, "XAMP"), (Side("firstn", (("XM6", 1), ("XRZP", 0))),
-                                                        Side("firstp", (("XM7", 1), ("XRZN", 0)))), common=True),
+        Loop(f"stage{number}_cm", (instance, "XAMP"), (Side("firstn", on_firstn), Side("firstp", on_firstp)),
+             common=True),
         Loop(f"servo{number}", stage, differential("OUTP", "OUTN", "XSERVO", 0, 1), servo=True),
         Loop(f"int{number}_dm", servo, differential("AP", "AN", "XOTA", 0, 1)),
         Loop(f"int{number}_cm", servo, differential("OP", "ON", "XOTA", 4, 5), common=True),
@@ -561,8 +597,9 @@ def stage_loops(number, instance):
 # first stage and the Miller second stage, because the cmfb loop and the loop through Rf
 # both pass there, and the second stage keeps its Miller capacitor closed around it.
 # Servo loops break at the servo's inputs, integrator loops at the servo OTA's input
-# gates and cmfb sense gates.
-LOOPS = stage_loops(1, "XS1") + stage_loops(2, "XS2") + stage_loops(3, "XS3")
+# gates and cmfb sense gates. Stage 1's sink mirrors take their gates from the first stage
+# too, so they break with the pull-ups.
+LOOPS = stage_loops(1, "XS1", ("XM6C", "XM7C")) + stage_loops(2, "XS2") + stage_loops(3, "XS3")
 
 
 def main():

@@ -51,7 +51,7 @@ XRJ1N on1 vg 0 rppd w=0.5u l=803.2u
 * servo 3 with stage 3's
 VS3P sp s3p 0
 VS3N sn s3n 0
-XS3 s3p s3n op3 on3 vcm ib2 vdd 0 servo ratio=2 tail=1
+XS3 s3p s3n op3 on3 vcm ib2 vdd 0 servo ratio=2 tail=1 rs_length=3.2u cs_width=44.72u
 XRJ3P op3 vg 0 rppd w=0.5u l=4017u
 XRJ3N on3 vg 0 rppd w=0.5u l=4017u
 

@@ -37,6 +37,27 @@ XM7 OUTN firstp VDD VDD sg13_lv_pmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=8.68u
 XM8 OUTP IB VSS VSS sg13_lv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XM9 OUTN IB VSS VSS sg13_lv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
+* sink boost
+* A 100 mV burst at ss_cold swings the outputs further than the fixed sinks can pull, so the
+* low side stayed 0.3 V up, the cmfb cut the tail and the stage fell into its low state at
+* every zero crossing. XM6C and XM7C are single fingers of the pull-ups, and XMJP and XMJN
+* take a little more than their current at rest, so XMDP and XMDN stay off in operation and
+* the loops see nothing. Once a pull-up carries about 1.3 times its rest current, the excess
+* flows through the diode and twice it is added to the other side's sink.
+XM6C mirp firstn VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM7C mirn firstp VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDP mirp mirp VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN mirn mirn VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8B OUTP mirn VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM9B OUTN mirp VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The thresholds have a bias of their own: with their gates on IB, their drains swinging in
+* triode fed the first stage's cmfb signal into every current source and cost the
+* common-mode loop 5 deg.
+XMJP mirp jbias VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMJN mirn jbias VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMJB jbias jbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMJS jbias biasp degenj VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * miller compensation
 * 0.8 pF with 25k: gm1/Cc near 20 MHz, about 1.3 MHz of loop gain bandwidth in the stage
 XRZP firstn zerop VSS rppd w=0.5u l=50u b=0
@@ -113,5 +134,6 @@ XR0 VDD degen0 VSS rppd w=0.5u l=179u b=0
 XRC VDD degenc VSS rppd w=0.5u l=179u b=0
 XR3A VDD degen3a VSS rppd w=0.5u l=21u b=0
 XR4A VDD degen4a VSS rppd w=0.5u l=21u b=0
+XRJS VDD degenj VSS rppd w=0.5u l=358u b=0
 
 .ends opamp_ln

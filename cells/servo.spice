@@ -1,20 +1,25 @@
 * Servo 1 takes ratio=4.25 tail=2, servos 2 and 3 take ratio=2 tail=1. ratio is the
-* output mirror ratio, tail the number of input-stage units of 0.5 uA.
+* output mirror ratio, tail the number of input-stage units of 0.5 uA. rs_length is the
+* length of the active resistor's halves and cs_width the side of each integrating
+* capacitor: 3.6u and 51.5u in servo 1, 3.2u and 44.72u in servos 2 and 3. Servos 2 and 3
+* integrate 1.5 times as fast as servo 1 with three quarters of its capacitance: what
+* servo 1 moves during a transmit burst is multiplied by stages 2 and 3, and the faster
+* loops after it clear it sooner, while the chain's high-pass corner stays under 5 kHz.
 
-.subckt servo SP SN OP ON VCM IB VDD VSS ratio=4.25 tail=2
+.subckt servo SP SN OP ON VCM IB VDD VSS ratio=4.25 tail=2 rs_length=3.6u cs_width=51.5u
 XOTA AP AN OP ON OP ON VCM IB NB VDD VSS servo_ota ratio={ratio} tail={tail}
-XNET SP SN OP ON AP AN NB VDD VSS servo_network ratio={ratio} tail={tail}
+XNET SP SN OP ON AP AN NB VDD VSS servo_network ratio={ratio} tail={tail} rs_length={rs_length} cs_width={cs_width}
 .ends servo
 
-.subckt servo_network SP SN OP ON AP AN NB VDD VSS ratio=4.25 tail=2
-XRP SP AP NB VDD VSS servo_rs
-XRN SN AN NB VDD VSS servo_rs
+.subckt servo_network SP SN OP ON AP AN NB VDD VSS ratio=4.25 tail=2 rs_length=3.6u cs_width=51.5u
+XRP SP AP NB VDD VSS servo_rs length={rs_length}
+XRN SN AN NB VDD VSS servo_rs length={rs_length}
 
-* integrating capacitors, 4.0 pF
+* integrating capacitors, 4.0 pF in servo 1 and 3.0 pF in servos 2 and 3
 * The outputs are crossed: ON integrates SP and OP integrates SN, so the servo is
 * non-inverting, OP-ON = +(SP-SN)/(s Rs Cs).
-XCSP ON AP cap_cmim w=51.5u l=51.5u
-XCSN OP AN cap_cmim w=51.5u l=51.5u
+XCSP ON AP cap_cmim w={cs_width} l={cs_width}
+XCSN OP AN cap_cmim w={cs_width} l={cs_width}
 
 * compensation, 1.4 pF in servo 1 and 0.33 pF in servos 2 and 3
 XCC OP ON cap_cmim w={sqrt(ratio*tail*110)*1u} l={sqrt(ratio*tail*110)*1u}
@@ -98,13 +103,14 @@ XCW7 OP VSS cparasitic c=5f
 XCW8 ON VSS cparasitic c=5f
 .ends servo_ota
 
-* Active resistor from A to B, about 13 MOhm at tt. Two equal halves share a well at
-* the centre tap T, and their gate G sits one replica VSG below T, so conduction is
-* odd in V(A,B) and limits near 2.3 UT/Rs.
-.subckt servo_rs A B NB VDD VSS
-* l 3.6u: about 4.6 nA forward current each, IC near 0.2
-XMRA A G T T sg13_lv_pmos w=0.4u l=3.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMRB B G T T sg13_lv_pmos w=0.4u l=3.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* Active resistor from A to B, about 13.9 MOhm at tt in servo 1 and 12.5 MOhm in servos 2
+* and 3. Two equal halves share a well at the centre tap T, and their gate G sits one
+* replica VSG below T, so conduction is odd in V(A,B) and limits near 2.3 UT/Rs.
+.subckt servo_rs A B NB VDD VSS length=3.6u
+* The halves sit at the replica's inversion coefficient, near 0.2, whatever their length,
+* so their linearity does not change with it. l 3.6u: about 4.6 nA forward current each.
+XMRA A G T T sg13_lv_pmos w=0.4u l={length} ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRB B G T T sg13_lv_pmos w=0.4u l={length} ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * follower: ML1 and ML2 compare T with S2, and ML5 feeds S2 with ML1's current, so
 * S2 follows T without drawing current from it. ML4 copies ML3 so that both drains

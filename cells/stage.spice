@@ -10,7 +10,7 @@ XRJP SERVOP SUMN VSS rppd w=0.5u l=4017u
 XRJN SERVON SUMP VSS rppd w=0.5u l=4017u
 
 XAMP SUMP SUMN OUTP OUTN VCM IBA VDD VSS opamp
-XSERVO OUTP OUTN SERVOP SERVON VCM IBS VDD VSS servo ratio=2 tail=1
+XSERVO OUTP OUTN SERVOP SERVON VCM IBS VDD VSS servo ratio=2 tail=1 rs_length=3.2u cs_width=44.72u
 
 * wire loads
 XCW1 SUMP VSS cparasitic c=20f

@@ -181,9 +181,10 @@ minutes either. The bench now reads the state check on the power-up's last point
 first, and a chain that powers up dead or latched reads as the whole supply with
 no Newton step at all. The benches whose figure is a transient (echo, thd, burst) power
 up in the same KLU transient as their signal, which starts at 2 ms, after the
-wake bench's longest settle of 0.8 ms. The ac, noise, loops, stage1_ac and
-servo block benches keep ``optran`` with the sparse solver, with which they ran
-at every corner and crossing. The distortion bench now drives 0.515 mV at the
+wake bench's longest settle of 0.8 ms. The stage1_ac and servo block benches
+keep ``optran`` with the sparse solver. The ac, noise and loops benches power up
+as the offset bench does (see the note on burst recovery with the source's
+offset). The distortion bench now drives 0.515 mV at the
 source, at least 1 Vpp at the output at every corner, instead of setting the
 amplitude from an ac run, and reads -57.6 dB at 1.019 Vpp at tt with 0.25 us
 steps.
@@ -366,8 +367,9 @@ against 377 mV before.
 With the extracted stage 1 in the chain, and the burst bench powering up in the
 same transient as its burst, the row reads 42.1, 131.9, 53.8 and 180.6 us at tt,
 ss_cold, ss_hot and ff_hot (``signoff sim signoff/tacit_servo.toml burst
---corner tt,ss_cold,ss_hot,ff_hot`` at commit 8bf9425), so it is met at every
-corner.
+--corner tt,ss_cold,ss_hot,ff_hot`` at commit 8bf9425), with no DC at the source.
+With the transducer's offset it was not met (see the note on burst recovery with
+the source's offset).
 
 Noise of the model at ff_hot
 ----------------------------
@@ -468,3 +470,99 @@ state. A gate that does not share biasp, with hysteresis that the stage cannot
 move, and a hold bench that also counts the stages' output common mode crossing
 VCM in fine steps around the threshold, are the next steps.
 
+
+Burst recovery with the source's offset
+---------------------------------------
+
+The transducer can carry 10 mV of DC in either sign, and with it the burst row
+failed: 230.0 us at ff_hot with +10 mV and 319.9 us at ss_cold with -10 mV
+(the burst bench below with ``--at offset=10m,-10m`` on the circuit and layout
+of commit 398bd6b, extracted stage 1 in the chain), where the bench with no DC
+read 180.6 and 131.9 us. The burst
+bench now takes the source's DC as the parameter ``offset``, and the project's
+stretch row ``burst_recovery_offset`` runs it with +10 and -10 mV.
+
+There were two causes. At ff_hot stage 1 stays linear through the burst, but
+servo 1's active resistor is driven far into its current limit, so its output
+ripples by about 40 mV at 40 kHz. The burst starts at a zero crossing, so the
+ripple's mean sits half of that away from the standing correction and shifts
+stage 1's output by about 5 mV for the length of the burst. The servo's
+conductance in the burst falls to a few percent of its small-signal value, and
+in 0.5 ms it takes back about a third of that shift, which it then holds
+after the burst: servo 1 ended the burst 5.5 mV from its correction with no DC
+at the source, 7.8 mV with +10 mV and 2.7 mV with -10 mV (schematic). Stages 2
+and 3 multiply what this leaves at stage 1's output by 100, and the three high
+pass loops overshoot. Both the ripple and the share taken back scale with the
+loop's speed, so the error scales with its square.
+
+At ss_cold the burst asks stage 1 for 1 V peak differential at 1.08 V. The
+fixed sinks could not pull the low output below 0.3 V against Rf and stage 2's
+input, so the output common mode sat above VCM and the CMFB's low-pass wound the
+tail down. At every zero crossing the first stage's current then fell short of
+its loads, all three stages dropped into their low state for about 3 us until
+the start-up pull-ups lifted them, and each drop dragged the servos' outputs
+and integrator inputs out of their OTAs' range. Servo 1 lost up to 110 mV of its
+correction in a drop.
+
+The fix has two parts.
+
+- Stage 1's op-amp has a sink boost. A single-finger copy of each pull-up feeds
+  a threshold current of its own bias and a diode, and twice the copy's excess
+  is added to the other side's sink. The threshold is 1.3 times the rest
+  current, so the boost is off in operation.
+- Servo 1 integrates twice as slowly and servos 2 and 3 1.5 times as fast as
+  before, with the same 26 pF: servo 1 has 6 pF capacitors and 4.8 um halves,
+  servos 2 and 3 have 3 pF and 3.2 um halves. The chain's high-pass corner rose
+  from 2.72 to 3.28 kHz at tt and from 3.36 to 4.06 kHz at ff_hot (ac bench,
+  schematic).
+
+On the schematic the burst bench then read at most 110 us with 0, +10 and -10 mV
+at the four corners, stage 1's common-mode loop kept 55.9 and 52.2 deg at tt and
+ff_hot against 56.0 and 53.4 deg before (loops bench), and the chain drew
+99.1 uW at ff_hot against 96.6 uW (wake bench).
+
+These did not work (schematic, burst bench with 0 or +/-10 mV at ss_cold and
+ff_hot unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Why it failed
+   * - fixed sinks of 10 units in place of 6
+     - 4 us at ss_cold with -10 mV
+     - 8 uW more at ff_hot, over the 100 uW row
+   * - fixed sinks of 7 units
+     - 433 to 466 us at ss_cold
+     - the stage still dropped at every crossing; 8 units held, one unit of margin
+   * - a quarter of the other side's pull-up current in each sink, no threshold
+     - at most 111 us
+     - the common-mode gain fell by a quarter and the CMFB loop lost 5 deg (14 deg
+       with a half); at ss_cold the start-up detector still fired at each crossing
+   * - an eighth of it
+     - 157 us at ss_cold
+     - the stage still dropped in part
+   * - the threshold devices' gates on IB
+     - 82 and 4 us at ss_cold
+     - their drains swing in triode and fed the cmfb signal into IB: 5 deg less
+   * - servo 1 1.5 times slower, servos 2 and 3 1.25 times faster
+     - 175 us at ff_hot with +10 mV
+     - too little
+   * - the servo speeds alone
+     - 291 us at ss_cold with -10 mV
+     - the drops remained
+   * - servo 1 slowed by 7.2 um halves alone (4 pF kept)
+     - 33 us on the schematic, 229 us extracted, at tt with -10 mV
+     - the centre tap's well and wiring capacitance is charged through half the
+       current, and the drawn servo, whose two centre taps differ by 22 fF, drifted
+
+With the boost, ngspice's own transient operating point (``optran``) stopped with
+a time step too small in the ac and noise benches at tt and ff_hot, while an
+ordinary transient of the same power-up ran. The ac, noise and loops benches
+now power up in a 4 ms transient and start Newton from its end state, as the
+offset bench does. The loops bench breaks stage 1's common-mode loop with the
+pull-up copies on the forward side; left on the return side they read 40 deg.
+
+The hold bench read 69, 109 and 244 crossings at tt, ss_hot and ff_hot with the
+extracted stage 1 of the 7.2 um drawing, against 69, 100 and 247 before.

@@ -7,7 +7,8 @@ the specification added case 6. A review of the built chain, which read every
 cell and bench, ran the chain at six crossings of the specification's ranges and
 looked at its wake and burst waveforms, added cases 7 to 13. A fresh reviewer,
 given only the specification and the changed plan, read the repairs of cases 7,
-8 and 12 and added cases 14 to 16. The planted faults that CI runs are listed
+8 and 12 and added cases 14 to 16. Case 17 came from the burst bench run with
+the source's DC. The planted faults that CI runs are listed
 after the table. Each fault below was
 fixed in the plan or the circuit, or is listed as open in the pending list, and
 no limit was eased.
@@ -152,8 +153,8 @@ no limit was eased.
        ordinary 4 ms transient on the sparse solver, reads a chain that powers
        up dead as dead, and otherwise starts Newton from the end state through
        ``.nodeset``; echo, thd and burst power up in the same transient as
-       their signal; ac, noise, loops, stage1_ac and the servo block keep
-       ``optran`` with 4 us steps. The startup, wake, wake_slow, wake_long
+       their signal, and ac, noise and loops power up as the offset bench;
+       stage1_ac and the servo block keep ``optran``. The startup, wake, wake_slow, wake_long
        and hold benches keep their full supply ramp.
      - the planted fault ``bias_supply_grounded`` read dead by the offset
        and wake state checks; the CI time in the README. CI still takes
@@ -220,6 +221,12 @@ no limit was eased.
        164 us at ss_cold. A stronger clamp follower (2u/1u) would start at
        0.08 to 0.13 V at up to 0.28 nA of leak, and is not tried yet.
      - burst_recovery (stretch row)
+   * - 17
+     - With 10 mV DC at the source, burst recovery took 230 us (ff_hot) and
+       320 us (ss_cold), stage 1 dropping to its low state at each crossing.
+     - low
+     - Sink boost in stage 1; servo 1 slower, servos 2 and 3 faster.
+     - ``burst_recovery_offset`` (stretch row)
 
 Planted faults
 --------------

@@ -80,9 +80,11 @@ def schematic(folder):
 Slot = namedtuple("Slot", "row order")
 Member = namedtuple("Member", "array letter")
 
-# rows, bottom to top; each MOS row routes into the channel of the same name above it
-ROWS = ["res", "n_input", "n_cascode", "n_servo", "n_replica", "p_output", "p_load_a", "p_load_b",
-        "p_bias", "p_replica", "caps"]
+# rows, bottom to top; each MOS row routes into the channel of the same name above it.
+# The servo's replica rows lie next to each other under its capacitors, so that the
+# nodes of its active resistors stay within two channels.
+ROWS = ["res", "n_input", "n_cascode", "n_boost", "n_servo", "p_output", "p_load_a", "p_load_b", "p_bias",
+        "n_replica", "p_replica", "caps"]
 
 # fingers (MOS) or segments (rppd) left to right: a letter is one finger or segment of the
 # device that names it below, d is a dummy, and in a MOS array a space breaks the diffusion
@@ -90,14 +92,18 @@ ARRAYS = {
     "pair": ("n_input", 1, "d ABBAABBAABBAABBA d"),
     "stack": ("n_cascode", 9, "ABCDEFGH"),
     "servo_pair": ("n_servo", 1, "d AB d"),
-    "clamp": ("p_output", 21, "d AB d"),
+    "clamp": ("p_replica", 1, "d AB d"),
+    "boost": ("n_boost", 1, "d SSP NTT d"),
+    "threshold": ("n_boost", 2, "d JJ B KK d"),
+    "pull_up_p": ("p_output", 1, "AAAAAAAAC"),
+    "pull_up_n": ("p_output", 2, "AAAAAAAAC"),
     "load_a": ("p_load_a", 1, "d A B A B A B A B A B A B A B A B A d"),
     "load_b": ("p_load_b", 1, "d B A B A B A B A B A B A B A B A B d"),
-    "rs_halves_p": ("p_replica", 4, "AB"),
-    "rs_halves_n": ("p_replica", 6, "AB"),
+    "rs_halves_p": ("p_replica", 6, "AB"),
+    "rs_halves_n": ("p_replica", 7, "AB"),
     "gain": ("res", 1, "d IH FGFGFGFGFGFGFGFG JKJKJKJKJKJKJKJKJKJKJKJKJKJK d"),
     "sense": ("res", 2, "d " + "PN" * 36 + " d"),
-    "local": ("res", 0, "d ZY OCOCOCOC AB d"),
+    "local": ("res", 0, "d ZY JJJJJJJ OCOCOCOC AB d"),
     "hold": ("res", 3, "d " + "H" * 36 + " d"),
     "pullup": ("res", 4, "d " + "LM" * 8 + " d"),
 }
@@ -140,9 +146,21 @@ PLACE = {
     "XAMP/XMDS7": Member("stack", "G"),
     "XAMP/XMDS8": Member("stack", "H"),
 
-    # op-amp pmos
-    "XAMP/XM6": Slot("p_output", 1),
-    "XAMP/XM7": Slot("p_output", 2),
+    # sink boost, in a row of its own above the sinks so that the cmfb devices right of XM9
+    # keep their places and their short wiring
+    "XAMP/XM8B": Member("boost", "S"),
+    "XAMP/XMDP": Member("boost", "P"),
+    "XAMP/XMDN": Member("boost", "N"),
+    "XAMP/XM9B": Member("boost", "T"),
+    "XAMP/XMJP": Member("threshold", "J"),
+    "XAMP/XMJB": Member("threshold", "B"),
+    "XAMP/XMJN": Member("threshold", "K"),
+
+    # op-amp pmos; the sink boost copies share the diffusion of their pull-ups
+    "XAMP/XM6": Member("pull_up_p", "A"),
+    "XAMP/XM6C": Member("pull_up_p", "C"),
+    "XAMP/XM7": Member("pull_up_n", "A"),
+    "XAMP/XM7C": Member("pull_up_n", "C"),
     "XAMP/XMC3": Slot("p_output", 3),
     "XAMP/XMC4": Slot("p_output", 4),
     "XAMP/XMC4M": Slot("p_output", 4.5),
@@ -152,6 +170,7 @@ PLACE = {
     "XAMP/XMSN": Slot("p_output", 8),
     "XAMP/XM3A": Member(("load_a", "load_b"), "A"),
     "XAMP/XM4A": Member(("load_a", "load_b"), "B"),
+    "XAMP/XMJS": Slot("p_bias", 0.5),
     "XAMP/XMP0": Slot("p_bias", 1),
     "XAMP/XMPC": Slot("p_bias", 2),
 
@@ -164,6 +183,7 @@ PLACE = {
     "XAMP/XRC": Member("local", "C"),
     "XAMP/XR3A": Member("local", "A"),
     "XAMP/XR4A": Member("local", "B"),
+    "XAMP/XRJS": Member("local", "J"),
     "XAMP/XRLP": Member("pullup", "L"),
     "XAMP/XRLN": Member("pullup", "M"),
     "XAMP/XRH": Member("hold", "H"),
@@ -204,44 +224,51 @@ PLACE = {
     "XSERVO/XOTA/XMPC1": Slot("p_output", 19),
     "XSERVO/XOTA/XMPC2": Slot("p_output", 20),
 
-    # input common-mode clamp: the follower beside the servo's replicas, the pmos pair
-    # in the output row's well at VDD
-    "XSERVO/XOTA/XMKR": Slot("n_replica", 7),
-    "XSERVO/XOTA/XMKS": Slot("n_replica", 8),
+    # input common-mode clamp: the follower at the left of the replica row, the pmos pair in
+    # the well at VDD above it
+    "XSERVO/XOTA/XMKR": Slot("n_replica", 1),
+    "XSERVO/XOTA/XMKS": Slot("n_replica", 2),
     "XSERVO/XOTA/XMK1": Member("clamp", "A"),
     "XSERVO/XOTA/XMK2": Member("clamp", "B"),
 
-    # servo active resistors, the two halves of each in one well at their centre tap
+    # servo active resistors, the two halves of each in one well at their centre tap, with
+    # the follower under its wells and the n side mirroring the p side
     "XSERVO/XNET/XRP/XMRA": Member("rs_halves_p", "A"),
     "XSERVO/XNET/XRP/XMRB": Member("rs_halves_p", "B"),
     "XSERVO/XNET/XRN/XMRA": Member("rs_halves_n", "A"),
     "XSERVO/XNET/XRN/XMRB": Member("rs_halves_n", "B"),
-    "XSERVO/XNET/XRP/XML3": Slot("p_replica", 1),
     "XSERVO/XNET/XRP/XML4": Slot("p_replica", 2),
-    "XSERVO/XNET/XRP/XML5": Slot("p_replica", 3),
-    "XSERVO/XNET/XRN/XML3": Slot("p_replica", 1.1),
-    "XSERVO/XNET/XRN/XML4": Slot("p_replica", 2.1),
-    "XSERVO/XNET/XRN/XML5": Slot("p_replica", 3.1),
+    "XSERVO/XNET/XRP/XML3": Slot("p_replica", 3),
+    "XSERVO/XNET/XRP/XML5": Slot("p_replica", 4),
     "XSERVO/XNET/XRP/XML6": Slot("p_replica", 5),
-    "XSERVO/XNET/XRN/XML6": Slot("p_replica", 5.1),
-    "XSERVO/XNET/XRP/XML1": Slot("n_replica", 1),
-    "XSERVO/XNET/XRP/XML2": Slot("n_replica", 2),
-    "XSERVO/XNET/XRP/XML7": Slot("n_replica", 3),
-    "XSERVO/XNET/XRP/XML9": Slot("n_replica", 4),
-    "XSERVO/XNET/XRP/XML8": Slot("n_replica", 5),
-    "XSERVO/XNET/XRP/XML10": Slot("n_replica", 6),
-    "XSERVO/XNET/XRN/XML1": Slot("n_replica", 1.1),
-    "XSERVO/XNET/XRN/XML2": Slot("n_replica", 2.1),
-    "XSERVO/XNET/XRN/XML7": Slot("n_replica", 3.1),
-    "XSERVO/XNET/XRN/XML9": Slot("n_replica", 4.1),
-    "XSERVO/XNET/XRN/XML8": Slot("n_replica", 5.1),
-    "XSERVO/XNET/XRN/XML10": Slot("n_replica", 6.1),
+    "XSERVO/XNET/XRN/XML6": Slot("p_replica", 8),
+    "XSERVO/XNET/XRN/XML5": Slot("p_replica", 9),
+    "XSERVO/XNET/XRN/XML3": Slot("p_replica", 10),
+    "XSERVO/XNET/XRN/XML4": Slot("p_replica", 11),
+    "XSERVO/XNET/XRP/XML10": Slot("n_replica", 3),
+    "XSERVO/XNET/XRP/XML8": Slot("n_replica", 4),
+    "XSERVO/XNET/XRP/XML7": Slot("n_replica", 5),
+    "XSERVO/XNET/XRP/XML9": Slot("n_replica", 6),
+    "XSERVO/XNET/XRP/XML2": Slot("n_replica", 7),
+    "XSERVO/XNET/XRP/XML1": Slot("n_replica", 8),
+    "XSERVO/XNET/XRN/XML1": Slot("n_replica", 9),
+    "XSERVO/XNET/XRN/XML2": Slot("n_replica", 10),
+    "XSERVO/XNET/XRN/XML9": Slot("n_replica", 11),
+    "XSERVO/XNET/XRN/XML7": Slot("n_replica", 12),
+    "XSERVO/XNET/XRN/XML8": Slot("n_replica", 13),
+    "XSERVO/XNET/XRN/XML10": Slot("n_replica", 14),
 
     # integrating capacitors side by side, compensation next to them
     "XSERVO/XNET/XCSP": Slot("caps", 1),
     "XSERVO/XNET/XCSN": Slot("caps", 2),
     "XSERVO/XNET/XCC": Slot("caps", 3),
 }
+
+# Items of the servo's n side are drawn as mirror images of their p partners about this
+# x, finger order and gate contact included, so that both sides see the same wiring.
+MIRROR_AXIS = 100.0
+MIRROR = {"rs_halves_n": "rs_halves_p",
+          **{name.replace("/XRP/", "/XRN/"): name for name, entry in PLACE.items() if "/XRP/" in name and isinstance(entry, Slot)}}
 
 # wiring
 
@@ -253,8 +280,8 @@ TRACKS = {
         "SUMP", "SERVOP", "SERVON",
     ],
     "res_high": [
-        "XAMP/firstn", "XAMP/firstp", "XAMP/degen3a", "XAMP/degen4a", "XAMP/limitp", "XAMP/limitn", "SUMN", "SUMP",
-        "XAMP/cmsense", "VDD", "XAMP/cmhold",
+        "XAMP/firstn", "XAMP/firstp", "XAMP/degen3a", "XAMP/degen4a", "XAMP/limitp XAMP/degenj", "XAMP/limitn",
+        "SUMN", "SUMP", "XAMP/cmsense", "VDD", "XAMP/cmhold",
     ],
     "n_input": [
         "XAMP/drainp XAMP/cmtail", "SUMP XAMP/cmfb", "XAMP/tail", "SUMN XAMP/biasp", "XAMP/drainn IBA",
@@ -265,22 +292,18 @@ TRACKS = {
         "XAMP/firstp XSERVO/XOTA/KN", "XAMP/cascode", "XAMP/drainn XAMP/cmsense VCM SERVON", "IBA",
         "XAMP/cmref XSERVO/XOTA/FXP", "XAMP/detect XSERVO/XOTA/FSN", "OUTN XSERVO/XOTA/FXN", "XAMP/sense", "IBS",
     ],
-    "n_servo": [
-        "XSERVO/XOTA/XP SERVOP XSERVO/XOTA/CP XSERVO/XOTA/KP", "XSERVO/AP XSERVO/NB XSERVO/XOTA/CT2 XSERVO/XOTA/KN",
-        "XSERVO/XOTA/TL IBS XSERVO/XOTA/FXN", "XSERVO/AN XSERVO/XOTA/CT1 VCM XSERVO/XOTA/FXP",
-        "XSERVO/XOTA/XN XSERVO/XOTA/CD", "SERVON",
+    "n_boost": [
+        "OUTN", "OUTP", "XAMP/jbias", "XAMP/mirp", "XAMP/mirn",
     ],
-    "n_replica": [
-        "XSERVO/XNET/XRP/S1 VCM", "XSERVO/XNET/XRP/T XSERVO/NB", "XSERVO/XNET/XRP/D XSERVO/XNET/XRN/T",
-        "XSERVO/XNET/XRN/S1 XSERVO/XOTA/KR", "XSERVO/XNET/XRN/D XSERVO/XNET/XRP/S2 XSERVO/XNET/XRP/G",
-        "XSERVO/XNET/XRP/Q XSERVO/XNET/XRN/S2 XSERVO/XNET/XRN/G", "XSERVO/XNET/XRN/Q XSERVO/XNET/XRN/HG",
-        "XSERVO/XNET/XRP/HG", "XSERVO/XNET/XRP/HS", "XSERVO/XNET/XRN/HS", "VDD",
+    "n_servo": [
+        "XSERVO/XOTA/XP SERVOP XSERVO/XOTA/CP XSERVO/XOTA/KP", "XSERVO/AP XSERVO/NB XSERVO/XOTA/CT2",
+        "XSERVO/XOTA/TL IBS XSERVO/XOTA/FXN", "XSERVO/AN XSERVO/XOTA/CT1 VCM XSERVO/XOTA/FXP",
+        "XSERVO/XOTA/XN XSERVO/XOTA/CD", "SERVON", "XSERVO/XOTA/KN",
     ],
     "p_output": [
-        "OUTP XAMP/cmfb XSERVO/XOTA/CD", "XAMP/firstn XSERVO/XOTA/FXP", "OUTN XSERVO/XOTA/XN",
-        "XAMP/firstp XSERVO/XOTA/FXN", "XAMP/cmsense XAMP/limitp XSERVO/XOTA/KR", "XAMP/cmref XSERVO/XOTA/CP",
-        "XAMP/detect", "XAMP/cmhold XAMP/limitn", "XSERVO/XOTA/XP", "SUMP SERVOP", "SUMN SERVON", "VSS",
-        "XSERVO/AP", "XSERVO/AN",
+        "OUTP XAMP/cmfb", "XAMP/firstn XSERVO/XOTA/FXP", "OUTN XSERVO/XOTA/XN",
+        "XAMP/firstp XSERVO/XOTA/FXN", "XAMP/cmsense XAMP/limitp", "XAMP/cmref XSERVO/XOTA/CP",
+        "XAMP/detect XSERVO/XOTA/CD", "XAMP/cmhold XAMP/limitn", "XSERVO/XOTA/XP XAMP/mirp XAMP/mirn", "SUMP SERVOP", "SUMN SERVON",
     ],
     "p_load_a": [
         "XAMP/degen3a", "XAMP/biasp", "XAMP/firstn", "XAMP/degen4a", "XAMP/firstp",
@@ -289,12 +312,22 @@ TRACKS = {
         "XAMP/degen4a", "XAMP/biasp", "XAMP/firstp", "XAMP/degen3a", "XAMP/firstn",
     ],
     "p_bias": [
-        "XAMP/degen0", "XAMP/degenc", "XAMP/cascode", "XAMP/biasp",
+        "XAMP/degen0", "XAMP/degenc XAMP/degenj", "XAMP/cascode XAMP/jbias", "XAMP/biasp",
+    ],
+    # The p and n nodes of the servo share each track. VDD and the empty tracks keep the
+    # long tracks of OUTP, OUTN, AP and AN away from them, and OUTP and OUTN away from AP
+    # and AN, because a neighbour along those 60 to 90 um adds about 0.15 fF/um.
+    "n_replica": [
+        "VCM", "XSERVO/NB", "VDD XSERVO/XNET/XRP/HS XSERVO/XNET/XRN/HS",
+        "XSERVO/XOTA/KR XSERVO/XNET/XRP/HG XSERVO/XNET/XRN/HG", "XSERVO/XNET/XRP/S1 XSERVO/XNET/XRN/S1",
+        "XSERVO/XNET/XRP/D XSERVO/XNET/XRN/D", "XSERVO/XNET/XRP/G XSERVO/XNET/XRN/G",
+        "XSERVO/XNET/XRP/Q XSERVO/XNET/XRN/Q", "XSERVO/XNET/XRP/S2 XSERVO/XNET/XRN/S2",
+        "XSERVO/XNET/XRP/T XSERVO/XNET/XRN/T",
     ],
     "p_replica": [
-        "XSERVO/AP OUTN", "XSERVO/XNET/XRP/D XSERVO/XNET/XRP/S2 XSERVO/XNET/XRN/T",
-        "XSERVO/XNET/XRN/D XSERVO/XNET/XRN/S2 XSERVO/XNET/XRN/G",
-        "XSERVO/XNET/XRP/Q XSERVO/XNET/XRN/Q XSERVO/XNET/XRP/T XSERVO/XNET/XRP/G", "OUTP XSERVO/AN",
+        "XSERVO/XNET/XRP/G XSERVO/XNET/XRN/G", "XSERVO/XNET/XRP/S2 XSERVO/XNET/XRN/S2",
+        "VSS XSERVO/XNET/XRP/D XSERVO/XNET/XRN/D", "XSERVO/XOTA/KR XSERVO/XNET/XRP/Q XSERVO/XNET/XRN/Q", "VDD", "",
+        "XSERVO/AP", "XSERVO/AN", "", "OUTP", "OUTN",
     ],
 }
 
@@ -305,15 +338,7 @@ TRACKS = {
 TRUNKS = {
     "VSS": [0.5],
     "VDD": [1.5],
-    "XSERVO/XNET/XRP/D": [6.3],
-    "XSERVO/XNET/XRN/D": [9.3],
-    "XSERVO/XNET/XRP/Q": [12.3],
-    "XSERVO/XNET/XRN/Q": [15.9],
-    "XSERVO/XNET/XRP/T": [17.1],
-    "XSERVO/XNET/XRP/S2": [18.9],
     "XAMP/drainp": [20.1],
-    "XSERVO/XNET/XRN/S2": [22.5],
-    "XSERVO/AP": [23.1],
     "XAMP/drainn": [24.3],
     "OUTP": [25.5],
     "XAMP/cmsense": [45.9],
@@ -324,10 +349,7 @@ TRUNKS = {
     "OUTN": [39.9],
     "XSERVO/XOTA/XP": [40.5],
     "XSERVO/XOTA/XN": [48.3],
-    "XSERVO/XNET/XRP/G": [51.3],
-    "XSERVO/XNET/XRN/T": [56.7],
     "XSERVO/NB": [58.5],
-    "XSERVO/AN": [62.1],
     "XAMP/limitp": [63.3],
     "XAMP/limitn": [64.5],
     "SERVOP": [68.1],
@@ -336,7 +358,6 @@ TRUNKS = {
     "XAMP/degen3a": [82.5],
     "XAMP/degen4a": [84.3],
     "XAMP/cmtail": [84.9],
-    "XSERVO/XNET/XRN/G": [86.1],
     "VCM": [87.3],
     "XAMP/cmfb": [91.5],
     "XAMP/biasp": [96.3],
@@ -344,7 +365,7 @@ TRUNKS = {
     "XSERVO/XOTA/CD": [113.7],
     "XAMP/sense": [117.3],
     "XSERVO/XOTA/FXP": [118.5],
-    "XSERVO/XOTA/KN": [119.7],
+    "XSERVO/XOTA/KN": [120.9],
     "XSERVO/XOTA/FXN": [126.3],
     "IBS": [125.1],
     "XSERVO/XOTA/CP": [129.3],
@@ -353,8 +374,24 @@ TRUNKS = {
     "XAMP/cascode": [147.9],
     "IBA": [149.7],
     "XSERVO/XOTA/KP": [156.3],
-    "XSERVO/XOTA/KR": [152.1],
     "XAMP/cmhold": [31.5],
+
+    # servo inputs, clamp gate and follower nodes, the n side mirrored
+    "XSERVO/AP": [16.5],
+    "XSERVO/AN": [17.7],
+    "XSERVO/XOTA/KR": [13.4],
+    "XSERVO/XNET/XRP/Q": [42.2],
+    "XSERVO/XNET/XRP/D": [47.6],
+    "XSERVO/XNET/XRP/G": [70.2],
+    "XSERVO/XNET/XRN/G": [2 * MIRROR_AXIS - 70.2],
+    "XSERVO/XNET/XRN/D": [2 * MIRROR_AXIS - 47.6],
+    "XSERVO/XNET/XRN/Q": [2 * MIRROR_AXIS - 42.2],
+
+    # sink boost nets in free columns at the left, 1.2 um or more from any trunk beside them
+    "XAMP/degenj": [7.5],
+    "XAMP/mirp": [10.5],
+    "XAMP/jbias": [14.1],
+    "XAMP/mirn": [20.1],
 }
 
 # ports are labelled on their track in this channel, or on their trunk
@@ -480,6 +517,7 @@ class Block:
         self.cap_trunks = []    # (net, x, y_top)
         self.stacks = []        # (x, y) of each trunk's via stack onto a ring
         self.requests = {}
+        self.tracks = TRACKS
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -546,30 +584,51 @@ def islands_of(item, devices):
             for part in ARRAYS[name][2].split()]
 
 
-def draw_mos_row(block, row, y, width):
-    """One row of transistors between two tap strips: (height, width used)."""
-    devices = block.devices
+def place_row(row, devices):
+    """Islands of a MOS row left to right, in well segments: [body, start, [(x, island,
+    flip, item name)]]. A mirrored item starts where the image of its partner does."""
     items = row_items(row, devices)
-    islands = [island for item in items for island in islands_of(item, devices)]
-    if not islands:
+    if not items:
         raise SystemExit(f"row {row} is empty")
+    kind = islands_of(items[0], devices)[0][0]
+    segments, x, ends = [], SIDE + MARGIN, {}
+    for item in items:
+        name = item[1]
+        parts = islands_of(item, devices)
+        flip = name in MIRROR
+        for number, island in enumerate(reversed(parts) if flip else parts):
+            body = SUPPLIES[kind] if kind == "nmos" else island[4]
+            fresh = not segments or segments[-1][0] != body
+            if fresh and segments:
+                x += WELL_GAP + 2 * (MARGIN + TAP + WELL_MARGIN)
+            if flip and number == 0:
+                if MIRROR[name] not in ends:
+                    raise SystemExit(f"{name} mirrors {MIRROR[name]}, which is not drawn before it in row {row}")
+                image = snap(2 * MIRROR_AXIS - ends[MIRROR[name]])
+                if image < x - 1e-6:
+                    raise SystemExit(f"{name} would overlap its neighbour as the image of {MIRROR[name]}")
+                x = image
+            if fresh:
+                segments.append([body, x, []])
+            segments[-1][2].append((x, island, flip, name))
+            x += island_width(len(island[3]), island[2]) + ISLAND_GAP
+        ends[name] = x - ISLAND_GAP
+    return segments
+
+
+def draw_mos_row(block, row, y, width, below=None):
+    """One row of transistors between two tap strips: (height, width used). below names
+    the channel under the row."""
+    devices = block.devices
+    segments = place_row(row, devices)
+    islands = [island for _, _, placed in segments for _, island, _, _ in placed]
     tallest = max(w_f for _, w_f, _, _, _ in islands)
     kind = islands[0][0]
-    supply = SUPPLIES[kind]
     top = y + BASE + tallest + 0.48 + HEADROOM
+    last = segments[-1][2][-1]
+    used = last[0] + island_width(len(last[1][3]), last[1][2]) + MARGIN + SIDE
 
-    # well segments by body net
-    segments, x = [], SIDE + MARGIN
-    for island in islands:
-        body = supply if kind == "nmos" else island[4]
-        if not segments or segments[-1][0] != body:
-            if segments:
-                x += WELL_GAP + 2 * (MARGIN + TAP + WELL_MARGIN)
-            segments.append([body, x, []])
-        segments[-1][2].append((x, island))
-        x += island_width(len(island[3]), island[2]) + ISLAND_GAP
-    used = x - ISLAND_GAP + MARGIN + SIDE
-
+    wells = []
     for number, (body, start, placed) in enumerate(segments):
         left = 0 if number == 0 else start - MARGIN - TAP
         end = placed[-1][0] + island_width(len(placed[-1][1][3]), placed[-1][1][2])
@@ -577,12 +636,33 @@ def draw_mos_row(block, row, y, width):
         draw_ring(block, kind, body, left, y, right, top + TAP, wide_sides=(number == 0, number == len(segments) - 1))
         if kind == "pmos":
             block.box(PSD, start - 0.3, y + BASE - 0.3, end + 0.3, y + BASE + tallest + 0.6)
-        if body not in SUPPLIES.values():
-            # a well of its own joins its net through the row's channel
-            block.pins.append(Pin(body, left + TAP + 0.6, top + TAP / 2, row, "ring"))
-        for x0, island in placed:
-            draw_island(block, row, island, x0, y + BASE, top, body)
+        for x0, island, flip, _ in placed:
+            draw_island(block, row, island, x0, y + BASE, top, body, flip)
+        wells.append((number, body, left, right, all(flip for _, _, flip, _ in placed)))
+
+    # A well of its own, or a supply well that no trunk lands on, joins its net through
+    # the channel above or below, at the point nearest to the net's other pins there.
+    for number, body, left, right, flip in wells:
+        if body in SUPPLIES.values() and number == 0:
+            continue
+        ways = [(row, top + TAP / 2), (below, y + TAP / 2)]
+        ways = [(channel, ring_y) for channel, ring_y in ways if body in track_nets(block, channel)]
+        if body in SUPPLIES.values():
+            ways = ways[:1]
+        low, high = left + TAP + 0.6, right - TAP - 0.6
+        for channel, ring_y in ways:
+            others = [pin.x for pin in block.pins if pin.net == body and pin.channel == channel
+                      and not (left <= pin.x <= right and y <= pin.y <= top + TAP)]
+            if others:
+                target = min(others, key=lambda each: max(low - each, each - high, 0))
+            else:
+                target = high if flip else low
+            block.pins.append(Pin(body, snap(min(max(target, low), high)), ring_y, channel, "ring"))
     return top + TAP - y, used
+
+
+def track_nets(block, channel):
+    return {net for entry in block.tracks.get(channel, []) for net in entry.split()}
 
 
 def draw_ring(block, kind, net, x0, y0, x1, y1, wide_sides=(True, True)):
@@ -615,7 +695,8 @@ def draw_ring(block, kind, net, x0, y0, x1, y1, wide_sides=(True, True)):
     block.rings.append((net, x0, y0, x1, y1, sides))
 
 
-def draw_island(block, row, island, x, y, top, ring_net):
+def draw_island(block, row, island, x, y, top, ring_net, flip=False):
+    """One diffusion island; flip draws it as its mirror image."""
     model, w_f, length, owners, body = island
     n = len(owners)
     block.place(model, {"w": micron(w_f * n * 1e-6), "l": micron(length * 1e-6), "ng": str(n)}, x, y)
@@ -632,6 +713,8 @@ def draw_island(block, row, island, x, y, top, ring_net):
         fingers = [(devices[owner].nets[0], devices[owner].nets[2]) for owner in owners]
         gates = [devices[owner].nets[1] for owner in owners]
     stripes = solve_stripes(fingers)
+    if flip:
+        stripes, gates = stripes[::-1], gates[::-1]
     activ_top = y + w_f
 
     # pcell stripes as wires, for the short check
@@ -650,7 +733,7 @@ def draw_island(block, row, island, x, y, top, ring_net):
         for g in gates_x[start:k]:
             block.via(CONT, g, activ_top + 0.35, 0.16)
         block.box(METAL1, min(x0, gates_x[start] - 0.13), activ_top + 0.22, max(x1, gates_x[k - 1] + 0.13), activ_top + 0.48, net)
-        middle = gates_x[(start + k - 1) // 2]
+        middle = gates_x[(start + k) // 2 if flip else (start + k - 1) // 2]
         block.pins.append(Pin(net, middle, activ_top + 0.35, row, "gate"))
         start = k
 
@@ -661,6 +744,10 @@ def draw_island(block, row, island, x, y, top, ring_net):
     inside = {net for net in stripes if counts[net] == 1 and terminals_within(devices, net, set(owners))}
     for sx, net in zip(stripes_x, stripes):
         if net in inside:
+            continue
+        if net == ring_net and net not in SUPPLIES.values():
+            # a well of its own takes its stripes from below, clear of the gate straps
+            block.box(METAL1, sx - 0.105, y - BASE + TAP / 2, sx + 0.105, y + min(0.3, w_f / 2), net)
             continue
         # 0.45 um keeps a narrow finger's stripe above the minimum Metal1 area
         block.box(METAL1, sx - 0.105, activ_top - 0.45, sx + 0.105, activ_top, net)
@@ -931,6 +1018,12 @@ def draw_channels(block, tracks=None, trunks=None):
     # every net is in one piece, and every ring reaches its net
     for net in sorted({pin.net for pin in block.pins}):
         channels = {pin.channel for pin in block.pins if pin.net == net and ring_under(block, pin) is None}
+        # a well tapped from two channels joins them
+        for ring in block.rings:
+            taps = {pin.channel for pin in block.pins if pin.kind == "ring" and pin.net == net == ring[0]
+                    and ring[1] <= pin.x <= ring[3] and ring[2] <= pin.y <= ring[4]}
+            if len(taps) > 1 and taps & channels:
+                channels = (channels - taps) | {min(taps)}
         if len(channels) > 1 and net not in trunks:
             problems.append(f"{net} has pins in channels {sorted(channels)} but no trunk")
     for ring in block.rings:
@@ -975,9 +1068,11 @@ def check_shorts(block):
 def build(devices, tracks=None, trunks=None, wire=True):
     check_placement(devices)
     block = Block(devices)
+    block.tracks = TRACKS if tracks is None else tracks
 
     # widths first, then the rows at full width
     probe = Block(devices)
+    probe.tracks = block.tracks
     widths = []
     for row in ROWS:
         if row == "res":
@@ -997,11 +1092,13 @@ def build(devices, tracks=None, trunks=None, wire=True):
 
     block.row_y = {}
     channel("res_low")
+    below = "res_low"
     for row in ROWS:
         block.row_y[row] = y
         if row == "res":
             y += draw_resistor_row(block, y, width)[0]
             channel("res_high")
+            below = "res_high"
         elif row == "caps":
             draw_caps_row(block, y)
             y += 4.0 + max(block.devices[name].size["l"] * 1e6 for _, name, _ in row_items("caps", devices)) + 0.6
@@ -1009,8 +1106,9 @@ def build(devices, tracks=None, trunks=None, wire=True):
             well = WELL_MARGIN if row.startswith("p") else 0
             y += well
             block.row_y[row] = y
-            y += draw_mos_row(block, row, y, width)[0] + well
+            y += draw_mos_row(block, row, y, width, below)[0] + well
             channel(row)
+            below = row
     block.height = y
     if not wire:
         return block

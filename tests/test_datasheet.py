@@ -35,6 +35,29 @@ def test_samples_give_their_median():
         datasheet.summary(WINDOW, [("tt sample 1", 1.0, "dB")])
 
 
+@pytest.mark.parametrize("order", [("10m", "-10m"), ("-10m", "10m")])
+def test_a_row_swept_with_at_takes_each_corners_worst(order):
+    spec = {"name": "burst_recovery_offset", "max": 200}
+    figures = {"10m": (82.0, 156.0, 121.0, 230.0), "-10m": (26.0, 303.0, 57.0, 55.0)}
+    found = [(f"{corner} offset={offset}", figures[offset][n], "us")
+             for offset in order for n, corner in enumerate(datasheet.CORNERS)]
+    assert datasheet.summary(spec, found) == (82.0, 82.0, 303.0, 4)
+    assert not datasheet.met(spec, found)
+    assert datasheet.met(spec, [(where, value / 2, unit) for where, value, unit in found])
+
+
+def test_the_burst_feature_follows_both_burst_rows():
+    rows = {"burst_recovery": {"name": "burst_recovery", "max": 200},
+            "burst_recovery_offset": {"name": "burst_recovery_offset", "max": 200}}
+    plain = [("tt", 42.0, "us"), ("ff_hot", 180.0, "us")]
+    swept = [("tt offset=10m", 82.0, "us"), ("ff_hot offset=10m", 230.0, "us")]
+    both = datasheet.burst_feature(rows, {"burst_recovery": plain, "burst_recovery_offset": swept[:1]})
+    assert "also with +/-10 mV" in both
+    only = datasheet.burst_feature(rows, {"burst_recovery": plain, "burst_recovery_offset": swept})
+    assert "no DC" in only and "not at every corner" in only
+    assert datasheet.burst_feature(rows, {"burst_recovery": [("tt", 250.0, "us")]}) == ""
+
+
 def test_met_at_every_corner_or_sample():
     assert datasheet.met(WINDOW, corners((60.0, 59.2, 60.9, 59.8)))
     assert not datasheet.met(WINDOW, corners((60.0, 59.2, 61.6, 59.8)))

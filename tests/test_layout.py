@@ -37,22 +37,56 @@ def test_load_pair_shares_its_centroid_along_the_rows():
     assert left == pytest.approx(right)
 
 
+def assert_mirrored(first, second, array):
+    assert stage1.PLACE[first].array == stage1.PLACE[second].array == array
+    middle = (len(stage1.ARRAYS[array][2].replace(" ", "")) - 1) / 2
+    assert stage1.centroid(array, letter(first)) + stage1.centroid(array, letter(second)) == pytest.approx(2 * middle)
+
+
 def test_servo_pairs_are_symmetric():
     for first, second, array in [("XSERVO/XOTA/XMN1", "XSERVO/XOTA/XMN2", "servo_pair"),
                                  ("XSERVO/XNET/XRP/XMRA", "XSERVO/XNET/XRP/XMRB", "rs_halves_p"),
                                  ("XSERVO/XNET/XRN/XMRA", "XSERVO/XNET/XRN/XMRB", "rs_halves_n"),
                                  ("XSERVO/XOTA/XMK1", "XSERVO/XOTA/XMK2", "clamp")]:
-        assert stage1.PLACE[first].array == stage1.PLACE[second].array == array
-        middle = (len(stage1.ARRAYS[array][2].replace(" ", "")) - 1) / 2
-        assert stage1.centroid(array, letter(first)) + stage1.centroid(array, letter(second)) == pytest.approx(2 * middle)
+        assert_mirrored(first, second, array)
+
+
+def test_sink_boost_pairs_are_symmetric_with_dummies():
+    for first, second, array in [("XAMP/XM8B", "XAMP/XM9B", "boost"), ("XAMP/XMDP", "XAMP/XMDN", "boost"),
+                                 ("XAMP/XMJP", "XAMP/XMJN", "threshold")]:
+        assert_mirrored(first, second, array)
+        assert stage1.dummies_at_ends(array)
 
 
 def test_clamp_pair_has_dummies_in_a_well_at_vdd():
     devices = stage1.schematic(ROOT / "cells")
     assert stage1.dummies_at_ends("clamp")
-    row = stage1.ARRAYS["clamp"][0]
-    bodies = {island[4] for item in stage1.row_items(row, devices) for island in stage1.islands_of(item, devices)}
-    assert bodies == {"VDD"}
+    segments = stage1.place_row(stage1.ARRAYS["clamp"][0], devices)
+    wells = [body for body, _, placed in segments if any(name == "clamp" for *_, name in placed)]
+    assert wells == ["VDD"]
+
+
+def test_servo_n_side_is_the_mirror_image_of_the_p_side():
+    devices = stage1.schematic(ROOT / "cells")
+    for row in ("n_replica", "p_replica"):
+        spans = {}
+        for _, _, placed in stage1.place_row(row, devices):
+            for x, island, _, name in placed:
+                right = x + stage1.island_width(len(island[3]), island[2])
+                low, high = spans.get(name, (x, right))
+                spans[name] = (min(low, x), max(high, right))
+        pairs = [(n, p) for n, p in stage1.MIRROR.items() if n in spans]
+        assert len(pairs) >= 5, row
+        for n, p in pairs:
+            assert spans[n][0] + spans[p][1] == pytest.approx(2 * stage1.MIRROR_AXIS), n
+            assert spans[n][1] + spans[p][0] == pytest.approx(2 * stage1.MIRROR_AXIS), n
+
+
+def test_every_servo_n_device_has_a_p_partner_in_its_row():
+    for n, p in stage1.MIRROR.items():
+        where = stage1.PLACE[n].row if n in stage1.PLACE else stage1.ARRAYS[n][0]
+        there = stage1.PLACE[p].row if p in stage1.PLACE else stage1.ARRAYS[p][0]
+        assert where == there, n
 
 
 def test_resistor_arrays_have_dummies_at_both_ends():

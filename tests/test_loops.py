@@ -318,6 +318,35 @@ def test_broken_operating_point_fails(tmp_path, text, message):
         loops.read_operating_point(tmp_path / "op.raw")
 
 
+POWERUP = """* Intermediate Transient Solution
+* Circuit: loop gains of the chain
+* Recorded at simulation time: 0.004
+.ic v(vdd) = 1.2
+.ic v(xdut.xs1.sump) = 0.59
+.ic v(vdd#branch) = -5e-05
+.ic v(outp) = 0.6
+"""
+
+
+def test_power_up_state_keeps_plain_nodes(tmp_path):
+    (tmp_path / "powerup.ic").write_text(POWERUP)
+    assert loops.read_initial_conditions(tmp_path / "powerup.ic") == {"vdd": 1.2, "xdut.xs1.sump": 0.59, "outp": 0.6}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no power-up state"),
+    ("* only a comment\n", "no node voltage"),
+    (POWERUP.replace(".ic v(outp)", ".nodeset v(outp)"), "not an .ic line"),
+    (POWERUP.replace("0.59", "nan"), "not finite"),
+    (POWERUP.replace("0.59", "0.5.9"), "not a number"),
+])
+def test_broken_power_up_state_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "powerup.ic").write_text(text)
+    with pytest.raises(loops.LoopError, match=message):
+        loops.read_initial_conditions(tmp_path / "powerup.ic")
+
+
 FLAT = Path(__file__).resolve().parent / "cases" / "loops"
 
 

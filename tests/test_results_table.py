@@ -55,3 +55,15 @@ def test_missing_and_garbled_files_fail(tmp_path):
     other.write_text("name,value\nnoise,40\n")
     with pytest.raises(results_table.TableError):
         results_table.read_values([other])
+
+
+@pytest.mark.parametrize("order", [("10m", "-10m"), ("-10m", "10m")])
+def test_a_row_swept_with_at_gives_each_corner_its_worst(tmp_path, order):
+    rows = {"burst_recovery_offset": {"name": "burst_recovery_offset", "figure": "burst.recover_us", "max": 200,
+                                      "stretch": True}}
+    figures = {"10m": (82.0, 230.0), "-10m": (26.0, 303.0)}
+    text = "".join(f"burst_recovery_offset,{corner} offset={offset},{figures[offset][n]},us,schematic\n"
+                   for offset in order for n, corner in enumerate(("tt", "ff_hot")))
+    table = results_table.table(rows, results_table.read_values([write(tmp_path, text)]))
+    assert "| 82 |  |  | 303 |" in table
+    assert "+10 and -10 mV of DC at the source" in table

@@ -27,9 +27,6 @@ CORNERS = results_table.CORNERS
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 FIGURE_SIZE = (6.4, 3.0)
 
-# the burst bench puts no DC at the source, and the row fails with the transducer's offset
-NO_DC_ONLY = {"burst_recovery": "with no DC at the source; with +10 mV at the source it fails at ff_hot, "
-                                "and with -10 mV at ss_cold"}
 
 PORTS = (
     ("INP, INN", "input", "transducer terminals, DC-coupled; the source floats in common mode"),
@@ -107,10 +104,16 @@ def summary(spec, found):
         if not numbers:
             raise DatasheetError(f"{spec['name']} has no sample")
         return min(numbers), statistics.median(numbers), max(numbers), len(numbers)
-    numbers = {where: value for where, value, _ in found if where in CORNERS}
+    numbers = {}
+    for where, value, _ in found:
+        corner = results_table.corner_of(where)
+        if corner in CORNERS and "sample" not in where:
+            numbers.setdefault(corner, []).append(value)
     if not numbers:
         raise DatasheetError(f"{spec['name']} has no corner")
-    return min(numbers.values()), numbers.get("tt"), max(numbers.values()), len(numbers)
+    # a row swept with at gives each corner its worst figure
+    worst = {corner: results_table.worst(spec, values) for corner, values in numbers.items()}
+    return min(worst.values()), worst.get("tt"), max(worst.values()), len(worst)
 
 
 def met(spec, found):
@@ -259,17 +262,27 @@ def characteristics(rows, values):
             continue
         least, typical, greatest, count = summary(spec, found)
         where = f"{count} samples" if spec.get("samples") else f"{count} corners" if count > 1 else "one corner"
-        verdict = "yes" if met(spec, found) else "no"
-        if verdict == "yes" and name in NO_DC_ONLY:
-            verdict = "no DC only"
         lines.append((name, results_table.limit_text(spec), cell(least), cell(typical), cell(greatest), found[0][2],
-                      f"{tag(spec)}, {where}", verdict))
+                      f"{tag(spec)}, {where}", "yes" if met(spec, found) else "no"))
     return lines
 
 
 def about(name, spec):
     text = spec.get("about", spec["figure"])
-    return f"{text}, {NO_DC_ONLY[name]}" if name in NO_DC_ONLY else text
+    return f"{text}, {results_table.SOURCE[name]}" if name in results_table.SOURCE else text
+
+
+def burst_feature(rows, values):
+    """The feature line on burst recovery, as the run's two burst rows read."""
+    plain = "burst_recovery" in rows and met(rows["burst_recovery"], values.get("burst_recovery", []))
+    offset = ("burst_recovery_offset" in rows
+              and met(rows["burst_recovery_offset"], values.get("burst_recovery_offset", [])))
+    if plain and offset:
+        return "- recovers from a 100 mV transmit burst within 200 us, also with +/-10 mV of DC at the source\n"
+    if plain:
+        return ("- recovers from a 100 mV transmit burst within 200 us when the source carries no DC, and not at "
+                "every corner with +/-10 mV\n")
+    return ""
 
 
 def write(args):
@@ -338,8 +351,7 @@ Features
 - output offset within 25 mV with 10 mV of offset at the source, over mismatch
 - under 100 uW from 1.08 to 1.32 V and -20 to 85 C
 - 30 pF or less of cap_cmim in the three servos
-- recovers from a 100 mV transmit burst within 200 us when the source carries no offset
-
+{burst_feature(rows, values)}
 Block diagram
 -------------
 
@@ -370,8 +382,8 @@ samples at tt (typical there is their median), from {args.label}.
 
 {table(("Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Netlist", "Met"), characteristics(rows, values))}
 
-A row that is not met stands on the pending list (signoff/pending) with its reason. A row marked
-"no DC only" is met with no DC at the source and fails with the +/-10 mV that the transducer can carry.
+A row that is not met stands on the pending list (signoff/pending) with its reason. A row swept over
+the DC at the source gives each corner the worse of its two runs.
 
 The rows measure:
 

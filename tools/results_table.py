@@ -13,8 +13,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ROW_FILES = ("signoff/stage1.limits.toml", "signoff/tacit_servo.limits.toml", "signoff/tacit_servo.toml")
 # benches that simulate blocks without the chain
 SCHEMATIC_ONLY = {"startup": "schematic (bias)", "servo_block": "schematic (bias, servos 1 and 3)"}
-# rows whose bench holds the source at no DC
-NO_DC = ("burst_recovery",)
+# what the bench holds at the source, where the row's figure depends on it
+SOURCE = {"burst_recovery": "no DC at the source", "burst_recovery_offset": "+10 and -10 mV of DC at the source"}
 
 
 class TableError(RuntimeError):
@@ -53,6 +53,11 @@ def read_values(paths):
                     raise TableError(f"{path}: {record['row']} has the value {record['value']!r}") from None
                 values.setdefault(record["row"], []).append((record["where"], number, record["unit"]))
     return values
+
+
+def corner_of(where):
+    """The corner of a values.csv place: "ss_cold", or "ss_cold offset=10m" for a row swept with at."""
+    return where.split()[0] if where.split() else ""
 
 
 def worst(spec, numbers):
@@ -101,8 +106,8 @@ def table(rows, values):
         found = values.get(name)
         unit = found[0][2] if found else spec.get("unit", "")
         figure = f"{spec['figure']} ({unit})" if unit else spec["figure"]
-        if name in NO_DC:
-            figure += ", no DC at the source"
+        if name in SOURCE:
+            figure += f", {SOURCE[name]}"
         cells = []
         if spec.get("samples"):
             numbers = [number for where, number, _ in found or [] if "sample" in where]
@@ -110,7 +115,8 @@ def table(rows, values):
             cells = [number_text(worst(spec, numbers)) if numbers else "no figure", "", "", ""]
         else:
             for corner in CORNERS:
-                numbers = [number for where, number, _ in found or [] if where == corner]
+                numbers = [number for where, number, _ in found or [] if "sample" not in where
+                           and corner_of(where) == corner]
                 cells.append(number_text(worst(spec, numbers)) if numbers else "")
             if not any(cells):
                 cells[0] = "no figure"
