@@ -510,19 +510,16 @@ The fix has two parts.
   a threshold current of its own bias and a diode, and twice the copy's excess
   is added to the other side's sink. The threshold is 1.3 times the rest
   current, so the boost is off in operation.
-- Servo 1 integrates twice as slowly and servos 2 and 3 1.5 times as fast as
-  before, with the same 26 pF: servo 1 has 6 pF capacitors and 4.8 um halves,
-  servos 2 and 3 have 3 pF and 3.2 um halves. The chain's high-pass corner rose
-  from 2.72 to 3.28 kHz at tt and from 3.36 to 4.06 kHz at ff_hot (ac bench,
-  schematic).
+- Servos 2 and 3 integrate 1.5 times as fast as servo 1: 3.2 um halves and
+  3 pF capacitors against servo 1's 3.6 um and 4 pF, which is unchanged. What
+  servo 1 leaves at stage 1's output is then cleared sooner by the loops after
+  it, and the servos hold 4 pF less cap_cmim than before. The chain's
+  high-pass corner rose from 2.72 to 3.60 kHz at tt and from 3.35 to 4.44 kHz
+  at ff_hot (ac bench, extracted stage 1 in the chain, CI runs of e361e3c and
+  71a5734).
 
-On the schematic the burst bench then read at most 110 us with 0, +10 and -10 mV
-at the four corners, stage 1's common-mode loop kept 55.9 and 52.2 deg at tt and
-ff_hot against 56.0 and 53.4 deg before (loops bench), and the chain drew
-99.1 uW at ff_hot against 96.6 uW (wake bench).
-
-These did not work (schematic, burst bench with 0 or +/-10 mV at ss_cold and
-ff_hot unless named):
+These did not work or were left out (burst bench with 0 or +/-10 mV, hold bench
+with the supply held at low steps; schematic unless named):
 
 .. list-table::
    :header-rows: 1
@@ -546,16 +543,35 @@ ff_hot unless named):
    * - the threshold devices' gates on IB
      - 82 and 4 us at ss_cold
      - their drains swing in triode and fed the cmfb signal into IB: 5 deg less
-   * - servo 1 1.5 times slower, servos 2 and 3 1.25 times faster
-     - 175 us at ff_hot with +10 mV
-     - too little
-   * - the servo speeds alone
+   * - the servo speeds alone, servo 1 twice as slow
      - 291 us at ss_cold with -10 mV
      - the drops remained
    * - servo 1 slowed by 7.2 um halves alone (4 pF kept)
      - 33 us on the schematic, 229 us extracted, at tt with -10 mV
      - the centre tap's well and wiring capacitance is charged through half the
        current, and the drawn servo, whose two centre taps differ by 22 fF, drifted
+   * - the boost with servo 1 twice as slow (4.8 um halves, 6 pF), servos 2 and 3
+       as now
+     - at most 103.2 us at the four corners (extracted)
+     - the hold bench read 342 toggles at ff_hot against 247, stage 1 relaxing at
+       the 0.7 V step as well, and 114 at ss_hot against 100
+   * - the boost with servo 1 1.5 times as slow by 6 pF capacitors, or 1.33 times
+       by 4.8 um halves, servos 2 and 3 as now
+     - 66 us at ff_hot with +10 mV (6 pF, extracted)
+     - the hold bench read 111 toggles at ss_hot in both, over a tenth above 100
+   * - the boost alone
+     - 224 us at ff_hot with +10 mV (extracted)
+     - servo 1's lost correction remains
+
+The hold bench's toggles are the cycles of stage 1's relaxation at the 0.6 to
+0.8 V steps, and they moved by up to 2 between two runs whose source offset
+differed by 0.1 mV (114 and 112 at ss_hot). With the fix (extracted stage 1 in
+the chain, CI run of 71a5734) they read 71, 108 and 252 at tt, ss_hot and ff_hot
+against 69, 100 and 247 before, and the burst bench read at most 165.4 us with
+no DC and 181.6 us with +/-10 mV, both at ff_hot. The same run read the chain's
+power at ff_hot 99.12 uW against 96.63 uW, the thd row -52.76 dB at ff_hot
+against -55.88 dB, and stage 1's common-mode loop 46.82 deg at ff_hot against
+48.08 deg.
 
 With the boost, ngspice's own transient operating point (``optran``) stopped with
 a time step too small in the ac and noise benches at tt and ff_hot, while an
@@ -563,6 +579,3 @@ ordinary transient of the same power-up ran. The ac, noise and loops benches
 now power up in a 4 ms transient and start Newton from its end state, as the
 offset bench does. The loops bench breaks stage 1's common-mode loop with the
 pull-up copies on the forward side; left on the return side they read 40 deg.
-
-The hold bench read 69, 109 and 244 crossings at tt, ss_hot and ff_hot with the
-extracted stage 1 of the 7.2 um drawing, against 69, 100 and 247 before.

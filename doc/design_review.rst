@@ -225,7 +225,7 @@ no limit was eased.
      - With 10 mV DC at the source, burst recovery took 230 us (ff_hot) and
        320 us (ss_cold), stage 1 dropping to its low state at each crossing.
      - low
-     - Sink boost in stage 1; servo 1 slower, servos 2 and 3 faster.
+     - Sink boost in stage 1; servos 2 and 3 1.5 times as fast as servo 1.
      - ``burst_recovery_offset`` (stretch row)
 
 Planted faults

@@ -269,7 +269,9 @@ def characteristics(rows, values):
 
 def about(name, spec):
     text = spec.get("about", spec["figure"])
-    return f"{text}, {results_table.SOURCE[name]}" if name in results_table.SOURCE else text
+    source = results_table.SOURCE.get(name)
+    # a row whose own words already name the source's DC is not told it twice
+    return f"{text}, {source}" if source and "at the source" not in text.split("burst at the source")[-1] else text
 
 
 def burst_feature(rows, values):
