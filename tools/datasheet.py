@@ -104,11 +104,7 @@ def summary(spec, found):
         if not numbers:
             raise DatasheetError(f"{spec['name']} has no sample")
         return min(numbers), statistics.median(numbers), max(numbers), len(numbers)
-    numbers = {}
-    for where, value, _ in found:
-        corner = results_table.corner_of(where)
-        if corner in CORNERS and "sample" not in where:
-            numbers.setdefault(corner, []).append(value)
+    numbers = {corner: values for corner, values in results_table.by_corner(found).items() if corner in CORNERS}
     if not numbers:
         raise DatasheetError(f"{spec['name']} has no corner")
     # a row swept with at gives each corner its worst figure
@@ -271,7 +267,7 @@ def about(name, spec):
     text = spec.get("about", spec["figure"])
     source = results_table.SOURCE.get(name)
     # a row whose own words already name the source's DC is not told it twice
-    return f"{text}, {source}" if source and "at the source" not in text.split("burst at the source")[-1] else text
+    return f"{text}, {source}" if source and "DC" not in text else text
 
 
 def burst_feature(rows, values):

@@ -60,6 +60,16 @@ def corner_of(where):
     return where.split()[0] if where.split() else ""
 
 
+def by_corner(found):
+    """The figures of a row's values.csv places at each corner, leaving out mismatch samples; a row
+    swept with at gives a corner one figure for each point of the sweep."""
+    numbers = {}
+    for where, number, _ in found:
+        if "sample" not in where:
+            numbers.setdefault(corner_of(where), []).append(number)
+    return numbers
+
+
 def worst(spec, numbers):
     """The figure nearest to failing: the largest under a lone max, the smallest over a lone min,
     and the one nearest either end of a window."""
@@ -114,9 +124,9 @@ def table(rows, values):
             figure += f", worst of {len(numbers)} samples"
             cells = [number_text(worst(spec, numbers)) if numbers else "no figure", "", "", ""]
         else:
+            corners = by_corner(found or [])
             for corner in CORNERS:
-                numbers = [number for where, number, _ in found or [] if "sample" not in where
-                           and corner_of(where) == corner]
+                numbers = corners.get(corner, [])
                 cells.append(number_text(worst(spec, numbers)) if numbers else "")
             if not any(cells):
                 cells[0] = "no figure"
